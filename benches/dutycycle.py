@@ -185,6 +185,15 @@ def mean_over(time, value, start, stop):
     return float(np.trapezoid(samples, grid) / (stop - start))
 
 
+def peak_deviation(time, value, start, stop):
+    """Largest |value - its time average| from start to stop."""
+    mean = mean_over(time, value, start, stop)
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 2:
+        raise WaveformError(f"fewer than two samples between {start:.4g} s and {stop:.4g} s")
+    return float(np.max(np.abs(value[window] - mean)))
+
+
 def log_figures(path, names):
     """The last value printed as 'name = number' for each name in an ngspice log."""
     if not os.path.isfile(path):

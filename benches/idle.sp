@@ -9,9 +9,10 @@ Vin vin cm 0
 .tran 1n 11u 0 1n uic
 .control
 set num_threads=1
+save v(dout) v(xdut.vc) v(xdut.vx) v(xdut.vmid)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(dout) v(xdut.vc) v(xdut.vx)
+wrdata wave.txt v(dout) v(xdut.vc) v(xdut.vx) v(xdut.vmid)
 .endc
 .end

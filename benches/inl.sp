@@ -42,6 +42,7 @@ Vin vin cm pwl(0 {-(v_first+0*v_step)/2}
 .tran 1n 76u 0 1n uic
 .control
 set num_threads=1
+save v(dout)
 run
 set wr_singlescale
 set wr_vecnames

@@ -12,6 +12,7 @@ Vin vin cm {-vd/2}
 .tran 2n 90u 0 1n uic
 .control
 set num_threads=1
+save v(dout)
 run
 set wr_singlescale
 set wr_vecnames

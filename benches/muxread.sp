@@ -9,6 +9,7 @@ Vin vin cm {-vd/2}
 .tran 2n 10u 0 1n uic
 .control
 set num_threads=1
+save v(tpin) v(xdut.vx) v(xdut.vo) v(xdut.vmid)
 * each run opens a new plot, so measures are kept as variables
 
 * vx, loop frozen high then low

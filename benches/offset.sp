@@ -10,6 +10,7 @@ Vin vin cm pwl(0 0 {t_step} 0 {t_step+10n} {-v_step/2})
 .tran 1n 20u 0 1n uic
 .control
 set num_threads=1
+save v(dout)
 run
 set wr_singlescale
 set wr_vecnames

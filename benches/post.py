@@ -60,6 +60,9 @@ def idle(folder, values):
     mean, worst = float(np.mean(delays)), float(np.max(delays))
     dc.figure("td_ns", mean * 1e9)
     dc.figure("td_max_ns", worst * 1e9)
+    end = periods.starts[0] + periods.lengths.sum()
+    spike = dc.peak_deviation(wave["time"], wave["v(xdut.vmid)"], periods.starts[0], end)
+    dc.figure("vmid_peak_mv", spike * 1e3)
 
 
 def startup(folder, values):

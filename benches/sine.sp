@@ -10,6 +10,7 @@ Vin vin cm sin(0 -0.075 20k {t_start})
 .tran 1n 104u 0 1n uic
 .control
 set num_threads=1
+save v(dout) v(vip) v(vin)
 run
 set wr_singlescale
 set wr_vecnames

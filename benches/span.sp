@@ -10,6 +10,7 @@ Vin vin cm pwl(0 0.1 {t_step} 0.1 {t_step+10n} -0.1)
 .tran 1n 27u 0 1n uic
 .control
 set num_threads=1
+save v(dout)
 run
 set wr_singlescale
 set wr_vecnames

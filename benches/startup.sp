@@ -9,6 +9,7 @@ Vin vin cm 0
 .tran 1n 8u 0 1n uic
 .control
 set num_threads=1
+save v(dout) v(en) v(xdut.xbias.vg) i(vavdd) i(vdvdd)
 run
 set wr_singlescale
 set wr_vecnames

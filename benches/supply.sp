@@ -9,6 +9,7 @@ Vin vin cm 0
 .tran 1n 10u 0 1n uic
 .control
 set num_threads=1
+save v(dout) i(vavdd) i(vdvdd) i(viref)
 run
 set wr_singlescale
 set wr_vecnames

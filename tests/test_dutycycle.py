@@ -128,6 +128,28 @@ def test_mean_over_known_average():
     assert dc.mean_over(time, value, 0.1e-6, 4.1e-6) == pytest.approx(0.3, rel=0.01)
 
 
+def test_peak_deviation_known_spikes_both_signs():
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.full_like(time, 1.65)
+    value[3000] += 0.030
+    value[7000] -= 0.045
+    assert dc.peak_deviation(time, value, 1e-6, 9e-6) == pytest.approx(0.045, abs=1e-4)
+    assert dc.peak_deviation(time, 3.3 - value, 1e-6, 9e-6) == pytest.approx(0.045, abs=1e-4)
+    assert dc.peak_deviation(time, 2 * value, 1e-6, 9e-6) == pytest.approx(0.090, abs=2e-4)
+
+
+def test_peak_deviation_outside_window_is_ignored():
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.where(time < 2e-6, 1.0, 0.0) + 0.01 * np.sin(2e6 * np.pi * time)
+    assert dc.peak_deviation(time, value, 3e-6, 9e-6) == pytest.approx(0.01, rel=1e-3)
+
+
+def test_peak_deviation_empty_window_fails():
+    time = np.linspace(0, 1e-6, 3)
+    with pytest.raises((dc.WaveformError, ValueError)):
+        dc.peak_deviation(time, time, 0.6e-6, 0.6e-6)
+
+
 # missing and garbled input
 
 def test_missing_file_fails(tmp_path):
