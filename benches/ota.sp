@@ -18,7 +18,7 @@ rvx vth vx 1k
 * device under test with R0 and its real loads
 xota2 vc vx vo ib2 avdd 0 sdm_ota
 xr0 vo vmid 0 rppd w=0.5u l=120u
-xota3 vmid vo vx3 ib3 avdd 0 sdm_ota
+xota3 vmid vo vx3 ib3 avdd 0 sdm_ota3
 xr1 vx3 vmid 0 rppd w=0.5u l=60u
 vhold1 vc1 vmid 0
 xota1 vmid vmid vo vmid vc1 avdd 0 ib1 avdd 0 sdm_ota_int

@@ -8,7 +8,12 @@ corner, the control sequences, and the CPU time of the longest run. The findings
 their fixes are below, with the test or run that covers each. A second reading of the
 plan (S1) was checked by simulation on the first circuit. The changes that the first
 circuit made to the plan (architecture_changes.rst) were reviewed the same way, by one
-reviewer given only the specification and the changed plan (C1 to C3).
+reviewer given only the specification and the changed plan (C1 to C3). The first
+circuit itself was then read and simulated at the three corners, at six crossings and
+with a few mismatch samples at each corner (V1 to V3). The threshold driver that the
+crossings led to (sdm_ota3) was reviewed by one more reviewer, given only the
+specification and the changed plan, who checked it with small decks of its own (W1,
+W2).
 
 Findings on the plan
 --------------------
@@ -176,3 +181,89 @@ Review of the changed plan
        delay barely changes with temperature. The hand estimate was high.
      - That single run. The crossings make target stays pending
        (``crossings``).
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - Idle frequency under mismatch. Four samples gave 0.87 to 1.17 MHz at
+       typical (about 13 % sigma), and mean -+ 3 sigma left the 0.6 to 1.5 MHz
+       window at slow_cold and fast_hot, because I3 (and I2) are set by small
+       devices in sdm_ota and by the bias bank's 1/4 um units.
+     - The current-setting chain and output mirrors of sdm_ota and the bank's
+       units were made larger at a lower gm/ID (doc/notes/idle_freq_mismatch.rst).
+       The hand estimate of sigma(f) fell from 9.8 % to 2.9 %, and 10 samples gave
+       3.0 to 3.9 % on the schematic.
+     - Project row ``idle_freq_mismatch`` (bench ``idle``, 10 samples at slow_cold
+       and fast_hot, mean -+ 3 sigma within 0.6 to 1.5 MHz). Row ``loop_delay``
+       holds the loop delay that the larger devices add.
+   * - V2
+     - minor
+     - vmid moves by -29 and +39 mV at each vo edge at typical, because R0's
+       current steps with vo some nanoseconds before R1's steps with vx. The
+       changed plan said "under about 10 mV".
+     - The idle bench prints the peak deviation (``vmid_peak_mv``). The vmid
+       capacitor went from 5 to 10 pF, which took the spike from 40 to 27 mV at
+       typical. The changed plan states the measured figure.
+     - Figure ``idle.vmid_peak_mv`` at every corner in the sign-off run (printed,
+       no row).
+   * - V3
+     - minor
+     - With DEM the duty alternates by 4.0 to 4.7 pp from period to period in one
+       mismatch sample, so only the mean over a pair of periods is right. A timer
+       that counts an odd number of periods reads up to 2 pp/N wrong.
+     - Every duty, frequency and offset figure is taken over whole pairs of
+       periods (``whole_periods`` refuses an odd count). The capture logic and the
+       tester procedure must count whole pairs, and the datasheet must say so.
+     - tests/test_dutycycle.py (``test_even_count_only``). The capture logic's
+       bench and the tester procedure are not built yet and stand in
+       signoff/pending (``capture_logic``, ``test_procedure``).
+
+Review of the threshold driver
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - serious for the model
+     - With the degenerated OTA3 the loop trips where its gain falls to 1, not at
+       the static thresholds -+ I3*R1. At zero input vo crosses vmid at 95 to 98 %
+       of the static hysteresis, so a model that ramps between the static
+       thresholds and adds 4*t_d was 6 % (typical) and 7 % (fast_hot) slow on the
+       review's decks, outside the 5 % model_freq row. At x = 0.8 the effective
+       span shrinks to 87 %, so it also moves with input. The duty is not
+       affected, because charge balance sets it.
+     - The model takes its effective thresholds from a run of OTA2, OTA3 and R0,
+       R1 with vc ramped at each corner's slope I_B*(1 -+ x)/C_int, and defines
+       t_d from that point. The tester's static mode 10 readings are not used to
+       predict the frequency. Recorded in architecture_changes.rst.
+     - Row model_freq at every corner, with a period comparison at -+200 mV. The
+       model is not built yet (signoff/pending, ``model``).
+   * - W2
+     - minor
+     - The changed plan claimed a loop gain above 2 from vo = vmid - 0.3 V on.
+       The review's decks give 0.08 to 1.12 there, and the gain reaches 1 only at
+       0.23 to 0.31 V from vmid. The stall argument still holds, because pair B has
+       steered at most 2.8 % of its tail at that point.
+     - The changed plan now states the margin as pair B's steered fraction where
+       the loop gain reaches 1.
+     - The span bench at -+200 mV at the ss, bcs passives, 3.0 V, -40 C crossing
+       (``make crossings``, doc/crossings.rst), which is the case that failed
+       before the change, and the duty_span row at every corner in CI.

@@ -9,16 +9,17 @@ Xlvl_s0 tsel0 s0 s0b avdd dvdd vss sdm_lvlup
 * bias and mid supply
 Xbias iref ib_int ib_ota2 ib_ota3 ib_buf en_a en_ab avdd vss sdm_bias
 Xvmid vmid en_a en_ab avdd vss sdm_vmid
-* absorbs the R0 and R1 transition spikes: 8 uA for a few ns of OTA2/OTA3 skew is under 10 mV
-XCvmid vmid vss cap_cmim w=58u l=58u
+* R0's current steps with vo some ns before R1's steps with vx, and this cap takes the
+* difference. 10 pF holds the spike to about 27 mV at typical (40 mV with 5 pF).
+XCvmid vmid vss cap_cmim w=82u l=82u
 
 * loop
 Xcore inp inn vc vx vo vmid ph phb ib_int ib_ota2 avdd vss sdm_core
-Xota3 vmid vo vx ib_ota3 avdd vss sdm_ota
+Xota3 vmid vo vx ib_ota3 avdd vss sdm_ota3
 * R1 sets the thresholds at vmid -+ I3*R1 = 0.25 V with I3 = 8 uA
 XR1 vx vmid vss rppd w=0.5u l=58u b=0
-* C_int: 4*C*R1*I3/I_B = 0.85 us plus 4*t_d gives about 1 MHz
-XCint vc vss cap_cmim w=47u l=47u
+* C_int: 4*C*R1*I3/I_B = 0.98 us less the early trip of the soft threshold driver, about 1.05 MHz
+XCint vc vss cap_cmim w=51u l=51u
 * vc clamp: en low holds vc at vss so every start ramps from the same state
 XMclamp vc en_ab vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

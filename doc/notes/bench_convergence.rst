@@ -38,9 +38,10 @@ Fix
   own supply, bulk on the supply, so the pin sits just above avdd while en is low.
 * Every top-level deck limits the transient step to 1 ns. With a 1 ns maximum step
   every failing case ran through, at every corner.
-* signoff/sdm.toml also sets itl4 = 100 (transient iterations per step), left from
-  the same search. It was not shown to be needed once the step limit and the supply
-  ramp were in, and it has not been taken out and rerun.
+* signoff/sdm.toml no longer sets itl4 = 100 (transient iterations per step), a
+  leftover of the same search. It was not needed once the step limit and the supply
+  ramp were in: the whole sign-off run and the crossings (doc/crossings.rst) ran
+  without it.
 
 Crossings
 ---------

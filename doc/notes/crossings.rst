@@ -1,8 +1,9 @@
 Runs at the crossings
 =====================
 
-The crossings target is not built yet, so these are single runs made outside CI
-while the blocks were sized. None of them failed a row or a block target.
+These are single runs made outside CI while the first circuit was sized, before
+``make crossings`` existed. The crossings are now run by that target, and its
+results are in doc/crossings.rst. None of them failed a row or a block target.
 
 Whole loop (``signoff sim signoff/sdm.toml idle startup --corner C --at ...``):
 

@@ -25,6 +25,11 @@ Fix
 
 Mode 01 is used only from 0 to +150 mV, where the loop runs at every corner with at
 least 40 mV of margin at fast_hot. The row mode01_running keeps the 0 V case at every
-corner. A circuit fix would give OTA3 a wider input range than pair B, so that the
-loop regenerates before pair B moves. That changes the threshold driver and is left
-for the next revision of OTA3.
+corner.
+
+The circuit fix, an OTA3 with a wider input range than pair B so that the loop
+regenerates before pair B moves, came later with the crossings (full_scale_stall.rst).
+With ``sdm_ota3`` the loop runs in mode 01 at -80 mV at fast_hot as well (5 periods,
+``signoff sim signoff/sdm.toml mode01 --corner fast_hot --at vd=-0.08``). At -150 mV
+the pin still takes more than the charging current, so the allowed range stays 0 to
++150 mV.
