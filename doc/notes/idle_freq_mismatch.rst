@@ -137,3 +137,14 @@ circuit's I3 was 8.6 to 9.2 uA instead of 8 uA, because its 1 um tail gained cur
 from the Vds difference to its diode. The 4 um tail now gives 8.1 to 8.2 uA. If more
 margin to 1.5 MHz is wanted at fast_hot, R1 or C_int in ``sdm.sp`` can be raised by a
 few percent.
+
+Later changes
+-------------
+
+After these runs OTA3 became its own degenerated block, ``sdm_ota3``, with the same
+bias chain and mirrors, and C_int grew to 51 by 51 um (full_scale_stall.rst). With
+both, 10 samples gave 0.831 to 0.891 MHz at slow_cold (sigma 0.020 MHz, 2.3 %) and
+1.248 to 1.324 MHz at fast_hot (sigma 0.025 MHz, 1.9 %), so mean -+ 3 sigma spans
+0.80 to 1.35 MHz (``signoff sim signoff/sdm.toml idle --corner fast_hot,slow_cold
+--samples 10 -j 4 --out build/signoff/lead_mm``, with the drawn core extracted). The
+figures of the sign-off run are in the README.

@@ -17,3 +17,7 @@ fast_hot), and the pole of each mirror stays near 0.7 ns. The remaining
 offset shifts the loop thresholds a little, and the ramps between them stay
 symmetric, so the duty cycle is not affected. A quick closed loop held the
 duty cycle within 0.04 % of 50 % at every corner.
+
+The nmos mirrors were later made two fingers of 2/2 um, and the tail chain longer, to
+cut the mismatch of the output current (idle_freq_mismatch.rst). The pmos mirrors
+stayed at 4/1 um.
