@@ -11,7 +11,7 @@ setup:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # main job: the idle bench at typical
-idle: setup
+idle: setup layout
 	signoff sim $(CONFIG) idle --corner typical
 
 sim:

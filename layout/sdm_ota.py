@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Layout of sdm_ota, the comparator OTA (OTA2) of the modulator core."""
 
-import statistics
 import sys
 import time
 from pathlib import Path
@@ -11,10 +10,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import gdstk  # noqa: E402
 import kit  # noqa: E402
-from sdm_ota_int import (  # noqa: E402
-    COLUMN, MARGIN, PAD_HIGH, RAIL, RISER, TRACK, TRACK_PITCH,
-    Row, Segment, Tap, assign_risers, draw_row, draw_stub, draw_wells, row_height, row_width,
-)
+from rows import Channels, Row, Segment, Tap, draw_rows, gate_nets, strip_nets  # noqa: E402
 
 CELL = "sdm_ota"
 GDS = ROOT / "build/layout" / f"{CELL}.gds"
@@ -108,15 +104,6 @@ def check_fingers():
         raise ValueError(f"finger counts differ from ng: {wrong}")
 
 
-def strip_nets(row):
-    nets = {net for item in row.items if isinstance(item, Segment) for net in item.strips}
-    return nets | {item.net for item in row.items if isinstance(item, Tap)}
-
-
-def gate_nets(row):
-    return {gate for item in row.items if isinstance(item, Segment) for gate in item.gates if gate != "~"}
-
-
 def track_order(net):
     return net not in SUPPLIES, net
 
@@ -125,86 +112,11 @@ def build():
     """Draw sdm_ota and return its gdstk cell, origin at the lower left corner."""
     check_fingers()
     cell = gdstk.Cell(CELL)
-    width = max(row_width(row) for row in ROWS) + 2 * MARGIN
-
-    # channel k below row k: gates of row k - 1 on its lower tracks, strips of row k on its upper ones
-    lower = [[]] + [sorted(gate_nets(row), key=track_order) for row in ROWS]
-    upper = [sorted(strip_nets(row), key=track_order) for row in ROWS] + [[]]
-    track_y, row_y = [], []
-    bottom = RAIL + 0.4
-    for index in range(len(ROWS) + 1):
-        tracks, y = {}, bottom + 0.45
-        for net in lower[index]:
-            tracks[("lower", net)] = y
-            y += TRACK_PITCH
-        y += 0.3
-        for net in upper[index]:
-            tracks[("upper", net)] = y
-            y += TRACK_PITCH
-        track_y.append(tracks)
-        last = max(tracks.values(), default=bottom)
-        if index == len(ROWS):
-            break
-        y0 = last + 0.8
-        if index > 0:
-            y0 = max(y0, row_y[-1] + row_height(ROWS[index - 1]) + ROWS[index - 1].gap_above)
-        row_y.append(y0)
-        bottom = y0 + row_height(ROWS[index]) + PAD_HIGH
-    top_rail = last + 0.6
-
-    # devices and their stubs
-    extent = {}
-    for index, row in enumerate(ROWS):
-        gates, strips, boxes = draw_row(cell, row, (width - row_width(row)) / 2, row_y[index])
-        draw_wells(cell, row, boxes, row_y[index])
-        for channel, region, stubs in ((index + 1, "lower", gates), (index, "upper", strips)):
-            for stub in stubs:
-                draw_stub(cell, stub, track_y[channel][(region, stub.net)])
-                extent.setdefault((channel, region, stub.net), []).append(stub.x)
-
-    # Metal3 risers join a net's tracks and take the supplies to their rails
-    spans, wanted = {}, {}
-    for (channel, region, net), xs in extent.items():
-        y = track_y[channel][(region, net)]
-        low, high = spans.get(net, (y, y))
-        spans[net] = (min(low, y), max(high, y))
-        wanted.setdefault(net, []).extend(xs)
-    spans["avdd"] = (spans["avdd"][0], top_rail + 1.0)
-    spans["vss"] = (RAIL - 1.0, spans["vss"][1])
-    risers = {net: span for net, span in spans.items()
-              if net in SUPPLIES or sum(1 for key in extent if key[2] == net) > 1}
-    columns = assign_risers(risers, {net: statistics.mean(wanted[net]) for net in risers}, width)
-
-    # tracks, a port leaving from its net's lowest track
-    lowest = {net: min((key for key in extent if key[2] == net), key=lambda key: track_y[key[0]][key[1:]])
-              for net in PORTS}
-    sides = {key: PORTS[net] for net, key in lowest.items()}
-    for key, xs in extent.items():
-        channel, region, net = key
-        y = track_y[channel][(region, net)]
-        xs = list(xs)
-        if net in columns:
-            xs.append(columns[net])
-            kit.via_at(cell, "Metal2", "Metal3", columns[net], y, RISER, 0.4)
-        low, high = min(xs) - 0.25, max(xs) + 0.25
-        side = sides.get(key)
-        if side == "left":
-            low = 0.0
-        elif side == "right":
-            high = width
-        kit.rect(cell, "Metal2", low, y - TRACK / 2, high, y + TRACK / 2)
-        if side:
-            kit.label(cell, "Metal2", net, 0.15 if side == "left" else width - 0.15, y)
-
-    for net, x in columns.items():
-        low, high = risers[net]
-        kit.rect(cell, "Metal3", x - RISER / 2, low - 0.25, x + RISER / 2, high + 0.25)
-
-    # supply rails
-    kit.rect(cell, "Metal3", 0, 0, width, RAIL)
-    kit.rect(cell, "Metal3", 0, top_rail, width, top_rail + RAIL)
-    kit.label(cell, "Metal3", "vss", width / 2, RAIL / 2)
-    kit.label(cell, "Metal3", "avdd", width / 2, top_rail + RAIL / 2)
+    lower = [sorted(gate_nets(row), key=track_order) for row in ROWS]
+    upper = [sorted(strip_nets(row), key=track_order) for row in ROWS]
+    channels = Channels(ROWS, lower, upper)
+    draw_rows(cell, ROWS, channels)
+    channels.draw(cell, PORTS, SUPPLIES)
     return cell
 
 
