@@ -251,6 +251,12 @@ def label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
 
 
+def report(cell, path, root):
+    """One line with the file written and the cell's size."""
+    x0, y0, x1, y1 = bbox(cell)
+    print(f"{Path(path).relative_to(root)}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+
+
 def write(cell, path):
     """Write a cell and all its subcells to a GDS file, creating the folder."""
     path = Path(path)

@@ -136,9 +136,7 @@ def main():
     start = time.monotonic()
     core, ota1, ota2 = build()
     for cell in (ota1, ota2, core):
-        path = kit.write(cell, OUT / f"{cell.name}.gds")
-        x0, y0, x1, y1 = kit.bbox(cell)
-        print(f"{path.relative_to(ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+        kit.report(cell, kit.write(cell, OUT / f"{cell.name}.gds"), ROOT)
     print(f"{time.monotonic() - start:.1f} s")
 
 

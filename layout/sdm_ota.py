@@ -123,9 +123,8 @@ def build():
 def main():
     start = time.monotonic()
     cell = build()
-    path = kit.write(cell, GDS)
-    x0, y0, x1, y1 = kit.bbox(cell)
-    print(f"{path.relative_to(ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {time.monotonic() - start:.1f} s")
+    kit.report(cell, kit.write(cell, GDS), ROOT)
+    print(f"{time.monotonic() - start:.1f} s")
 
 
 if __name__ == "__main__":
