@@ -214,7 +214,8 @@ Review of the first circuit
        changed plan said "under about 10 mV".
      - The idle bench prints the peak deviation (``vmid_peak_mv``). The vmid
        capacitor went from 5 to 10 pF, which took the spike from 40 to 27 mV at
-       typical. The changed plan states the measured figure.
+       typical, and the degenerated threshold driver (W1, W2) brought it to 19 to
+       20 mV at the three corners. The changed plan states the measured figure.
      - Figure ``idle.vmid_peak_mv`` at every corner in the sign-off run (printed,
        no row).
    * - V3
