@@ -10,7 +10,7 @@ Xlvl_s0 tsel0 s0 s0b avdd dvdd vss sdm_lvlup
 Xbias iref ib_int ib_ota2 ib_ota3 ib_buf en_a en_ab avdd vss sdm_bias
 Xvmid vmid en_a en_ab avdd vss sdm_vmid
 * R0's current steps with vo some ns before R1's steps with vx, and this cap takes the
-* difference. 10 pF holds the spike to about 27 mV at typical (40 mV with 5 pF).
+* difference. 10 pF holds the spike to about 20 mV (40 mV with 5 pF and the plain OTA3).
 XCvmid vmid vss cap_cmim w=82u l=82u
 
 * loop

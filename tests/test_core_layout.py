@@ -1,8 +1,4 @@
-"""The drawn core against LU.b and the wide-metal spacing rule, measured by layout/rules.py.
-
-signoff runs command benches only when they read a netlist, so these two figures of the
-built layout are held here. `make layout` must have built build/layout/sdm_core.gds.
-"""
+"""The built core against LU.b and the wide-metal spacing rule (make layout first)."""
 
 import re
 import subprocess
