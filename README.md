@@ -107,7 +107,10 @@ figures in CI.
 
 Every figure below comes from `.ci/run` on a clean clone at commit bec5585, which
 ran `signoff run` on signoff/core.toml and signoff/sdm.toml. Both ended SIGNOFF OPEN,
-every failing item being on the pending list. The whole-loop rows simulate the
+every failing item being on the pending list. The commits after it moved the layout
+scripts' shared code into layout/rows.py, with the drawn geometry unchanged (an XOR
+of every layer of the three cells before and after was empty), and changed comments
+and documents. The whole-loop rows simulate the
 extracted sdm_core (capacitance only, from build/layout/sdm_core.gds) with every other
 block as its schematic. signoff's own table calls these rows "met on the schematic",
 because a configuration of kind models judges rows on its cells' netlists. The block
