@@ -44,6 +44,10 @@ def run(name, benches, cores):
         match = FIGURES.match(line)
         if match and match.group(2) == name:
             figures[match.group(1)] = match.group(3)
+    # a bench with no row must still print its figures
+    for bench in benches:
+        if bench not in figures:
+            rows.append((f"bench {bench}", "printed no figures", "see the run folder"))
     # signoff sim exits 1 when a row is not met; anything else, or no rows at all, is a failed run
     if done.returncode not in (0, 1) or not rows:
         tail = (done.stderr or done.stdout).strip().splitlines()[-3:]
