@@ -5,12 +5,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "build" / "layout" / "sdm_core.gds"
 
 LU_B_UM = 20.0
 
 
+@pytest.fixture(scope="module")
 def figures():
     done = subprocess.run([sys.executable, str(ROOT / "layout" / "rules.py"), str(CORE), "sdm_core"],
                           capture_output=True, text=True)
@@ -22,9 +25,9 @@ def test_core_is_built():
     assert CORE.is_file(), "run make layout first"
 
 
-def test_core_lu_b():
-    assert figures()["lub_max_um"] <= LU_B_UM
+def test_core_lu_b(figures):
+    assert figures["lub_max_um"] <= LU_B_UM
 
 
-def test_core_wide_metal_space():
-    assert figures()["wide_space_margin_um"] >= 0
+def test_core_wide_metal_space(figures):
+    assert figures["wide_space_margin_um"] >= 0
