@@ -1,0 +1,1 @@
+"""Error and noise model of the self-clocked OTA-C sigma-delta modulator."""

@@ -1,0 +1,116 @@
+"""The model bench: block runs, the model, and the whole loop on transistors at the same corner.
+
+Run by signoff as a command bench (python3 -m model.bench). It prints the agreement figures,
+the model's SNDR and the parameters, and writes them to params.json in $SIGNOFF_DIR.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import blocks, loop, netlist, spectrum
+
+ROOT = netlist.ROOT
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import dutycycle as dc  # noqa: E402
+
+COMPARED = (0.0, 0.15, -0.15)
+BAND = 2e3
+WINDOW = {"t_start": 4e-6, "t_pos": 9.5e-6, "t_neg": 20e-6, "t_settle": 2.5e-6, "t_stop": 30.5e-6}
+
+
+def transistor_loop(corner):
+    """Duty and frequency of the whole modulator at 0, +150 and -150 mV DC, four whole periods each."""
+    w = WINDOW
+    deck = f"""\
+.include {corner.header}
+.include {corner.netlist}
+.include {blocks.STDCELL}
+.include {ROOT}/spice/sdm.sp
+.param t_en=0.2u tsel1=0 tsel0=0
+.include {ROOT}/benches/harness.sp
+Vip vip cm pwl(0 0 {w['t_pos']:.4g} 0 {w['t_pos'] + 10e-9:.4g} 0.075 {w['t_neg']:.4g} 0.075 {w['t_neg'] + 10e-9:.4g} -0.075)
+Vin vin cm pwl(0 0 {w['t_pos']:.4g} 0 {w['t_pos'] + 10e-9:.4g} -0.075 {w['t_neg']:.4g} -0.075 {w['t_neg'] + 10e-9:.4g} 0.075)
+.tran 1n {w['t_stop']:.4g} 0 1n uic
+.control
+set num_threads=1
+save v(dout)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt v(dout)
+.endc
+"""
+    blocks.run(corner, "loop", deck)
+    wave, _ = blocks.table(corner, "loop.txt", ["v(dout)"])
+    level = corner.dvdd / 2
+    windows = [(w["t_start"], w["t_pos"]), (w["t_pos"] + w["t_settle"], w["t_neg"]),
+               (w["t_neg"] + w["t_settle"], w["t_stop"])]
+    results = []
+    for start, stop in windows:
+        periods = dc.whole_periods(wave["time"], wave["v(dout)"], level, start, stop, count=4)
+        results.append((periods.duty, periods.frequency))
+    return results
+
+
+def parameters(corner):
+    vin, up, down = blocks.ota1_currents(corner)
+    c_vc, c_cap = blocks.capacitance(corner)
+    upper, lower, static = blocks.trips(corner, c_vc, c_cap, vin, up, down)
+    frequency, density = blocks.noise(corner)
+    in_band = blocks.band_noise(frequency, density, 10, BAND)
+    params = loop.Parameters(c_vc, vin, up, down, upper, lower, in_band / math.sqrt(BAND - 10), corner.name)
+    params.check()
+    return params, static, c_cap, in_band, float(np.interp(1e3, frequency, density))
+
+
+def main():
+    try:
+        corner = blocks.Corner()
+        params, static, c_cap, in_band, density = parameters(corner)
+        ratio, _ = blocks.rppd_noise_ratio(corner)
+        with open(os.path.join(corner.folder, "params.json"), "w") as handle:
+            handle.write(params.to_json())
+
+        measured = transistor_loop(corner)
+        modelled = [loop.duty_and_frequency(params, vin) for vin in COMPARED]
+        sndr = spectrum.sndr(params, seed=1)
+    except (blocks.BlockError, loop.ParameterError, netlist.NetlistError, dc.WaveformError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    (duty0, freq0) = measured[0]
+    dc.figure("freq_err_pct", abs(modelled[0][1] - freq0) / freq0 * 100)
+    dc.figure("duty_err_pp", max(abs(m[0] - t[0]) for m, t in zip(modelled, measured)) * 100)
+    dc.figure("sndr_db", sndr)
+    dc.figure("model_freq_mhz", modelled[0][1] / 1e6)
+    dc.figure("loop_freq_mhz", freq0 / 1e6)
+    for vin, (duty_model, _), (duty_loop, _) in zip(COMPARED, modelled, measured):
+        tag = f"{'m' if vin < 0 else 'p'}{abs(round(vin * 1e3)):03d}"
+        dc.figure(f"model_duty_{tag}_pct", duty_model * 100)
+        dc.figure(f"loop_duty_{tag}_pct", duty_loop * 100)
+
+    zero = int(np.argmin(np.abs(params.vin)))
+    i_b = (params.i_up[:, zero].mean() + params.i_down[:, zero].mean()) / 2
+    g_a = np.gradient(params.i_up.mean(axis=0), params.vin)[zero]
+    dc.figure("c_vc_pf", params.c_int * 1e12)
+    dc.figure("c_int_pf", c_cap * 1e12)
+    dc.figure("i_b_ua", i_b * 1e6)
+    dc.figure("g_a_us", g_a * 1e6)
+    for name, value in static.items():
+        dc.figure(f"{name}_mv", value * 1e3)
+    middle = len(params.upper.slope) // 2
+    dc.figure("trip_hi_mv", params.upper.level[middle] * 1e3)
+    dc.figure("trip_lo_mv", params.lower.level[middle] * 1e3)
+    dc.figure("td_up_ns", params.upper.delay[middle] * 1e9)
+    dc.figure("td_down_ns", params.lower.delay[middle] * 1e9)
+    dc.figure("noise_uv", in_band * 1e6)
+    dc.figure("noise_1khz_nv", density * 1e9)
+    dc.figure("rppd_noise_ratio", ratio)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

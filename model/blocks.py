@@ -1,0 +1,347 @@
+"""Block runs that give the model its parameters, at the corner that signoff sets.
+
+Each deck includes signoff's header and netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and the
+top level opened at the loop nets (model/netlist.py), so C_int, R1 and every block come from
+the same files as the transistor runs.
+"""
+
+import math
+import os
+import subprocess
+
+import numpy as np
+
+from . import loop, netlist
+
+STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SWING = 0.5          # V, vo from vmid while OTA1's currents are taken; pair B is fully switched at 0.25 V
+RAMP = 0.4           # V, vc ramps from vmid - RAMP to vmid + RAMP, well past both trips
+TRIP_INPUTS = (-0.2, 0.0, 0.2)
+K_BOLTZMANN = 1.380649e-23
+
+
+class BlockError(Exception):
+    pass
+
+
+class Corner:
+    def __init__(self, environ=os.environ):
+        try:
+            self.header = environ["SIGNOFF_HEADER"]
+            self.netlist = environ["SIGNOFF_NETLIST"]
+            self.folder = environ["SIGNOFF_DIR"]
+            self.name = environ.get("SIGNOFF_CORNER", "")
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.dvdd = float(environ["SIGNOFF_DVDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+        except KeyError as error:
+            raise BlockError(f"{error.args[0]} is not set: run through signoff") from None
+        for path in (self.header, self.netlist):
+            if not os.path.isfile(path):
+                raise BlockError(f"no file {path}")
+
+
+def fixture(corner, subckt, ramped=False):
+    """Supplies, reference, input network and pin loads around the opened top level, as the benches have them.
+
+    A transient starts from a power-up ramp with uic, because the operating point of the
+    disabled circuit fails at some corners.
+    """
+    supplies = ("Vavdd avdd 0 pwl(0 0 0.1u {vdd})\nVdvdd dvdd 0 pwl(0 0 0.1u {dvdd})\nVref avdd_ref 0 pwl(0 0 0.1u {vdd})"
+                if ramped else "Vavdd avdd 0 {vdd}\nVdvdd dvdd 0 {dvdd}\nVref avdd_ref 0 {vdd}")
+    return f"""\
+.include {corner.header}
+.include {corner.netlist}
+.include {STDCELL}
+{subckt}
+.option rshunt=1e12
+{supplies}
+Iref avdd_ref iref_src 5u
+Riref avdd_ref iref_src 100meg
+XMclamp avdd_ref avdd_ref iref_src avdd_ref sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Viref iref_src iref 0
+Vcm cm 0 {{vdd/2}}
+Eip vip cm vd 0 0.5
+Ein vin cm vd 0 -0.5
+Rip vip inp 1k
+Rin vin inn 1k
+Vts1 tsel1 0 0
+Vts0 tsel0 0 0
+Ctpin tpin 0 20p
+Rtpin tpin 0 1meg
+Xload dload dout dvdd 0 sg13g2_inv_1
+Cload dload 0 5f
+Xdut inp inn iref en tsel1 tsel0 tpin dout avdd dvdd 0 {' '.join(netlist.INNER)} sdm_open
+"""
+
+
+def held(corner, noise_input=False):
+    """vo held at vmid + swing, vc at vmid through Vhold, the phase forced."""
+    return fixture(corner, netlist.opened("sdm_open", ["Xphase"])) + f"""\
+.param swing=0.5 phase=0
+Ven en 0 {{dvdd}}
+Vd vd 0 dc 0 ac {1 if noise_input else 0}
+Bvo vo 0 v = v(vmid) + swing
+Bvc vcref 0 v = v(vmid)
+Vph ph 0 {{phase*vdd}}
+Vphb phb 0 {{(1-phase)*vdd}}
+"""
+
+
+def run(corner, name, deck):
+    path = os.path.join(corner.folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(f"{name}: model block run\n{deck}.end\n")
+    log = os.path.join(corner.folder, f"{name}.log")
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", path], cwd=corner.folder, stdout=out, stderr=subprocess.STDOUT,
+                                env={**os.environ, "ROOT": netlist.ROOT})
+    with open(log) as handle:
+        text = handle.read()
+    if result.returncode != 0 or "\nError" in text or "error:" in text.lower():
+        raise BlockError(f"ngspice failed on {name} (exit {result.returncode}), see {log}")
+    return text
+
+
+def table(corner, filename, columns):
+    path = os.path.join(corner.folder, filename)
+    if not os.path.isfile(path):
+        raise BlockError(f"ngspice wrote no {filename}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise BlockError(f"{filename}: {error}") from None
+    missing = [c for c in columns if c not in header]
+    if missing or data.shape[0] < 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise BlockError(f"{filename}: columns {header}, {data.shape[0]} rows, missing {missing}")
+    return {name: data[:, header.index(name)] for name in columns + [header[0]]}, header[0]
+
+
+def ota1_currents(corner):
+    """OTA1's current into vc against the input, with vo low and high, in both phases."""
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for swing in (-SWING, SWING):
+        for phase in (0, 1):
+            control += [f"alterparam swing={swing}", f"alterparam phase={phase}", "reset",
+                        "dc vd -0.45 0.45 0.01", f"wrdata dc_{'lo' if swing < 0 else 'hi'}_{phase}.txt i(vhold)"]
+    deck = held(corner) + "Vhold vc vcref 0\n.control\n" + "\n".join(control) + "\n.endc\n"
+    run(corner, "ota1", deck)
+    up, down = np.zeros((2, 91)), np.zeros((2, 91))
+    vin = None
+    for phase in (0, 1):
+        low, sweep = table(corner, f"dc_lo_{phase}.txt", ["i(vhold)"])
+        high, _ = table(corner, f"dc_hi_{phase}.txt", ["i(vhold)"])
+        vin = low[sweep]
+        up[phase] = low["i(vhold)"]
+        down[phase] = -high["i(vhold)"]
+    if len(vin) != 91:
+        raise BlockError(f"the input sweep has {len(vin)} points")
+    return vin, up, down
+
+
+def capacitance(corner):
+    """Everything on vc at 100 kHz, with and without C_int, from the small-signal admittance."""
+    cap_alone = netlist.instance("XCint").split()
+    cap_alone[1:3] = ["ncap", "0"]
+    deck = held(corner) + f"""\
+Vac vc vcref dc 0 ac 1
+Vcap ncap 0 dc 0 ac 1
+{' '.join(cap_alone)}
+.control
+set num_threads=1
+alterparam swing=-{SWING}
+reset
+ac lin 1 100k 100k
+let c_vc = -imag(i(vac))/(2*pi*100e3)
+let c_cap = -imag(i(vcap))/(2*pi*100e3)
+print c_vc c_cap
+.endc
+"""
+    text = run(corner, "cap", deck)
+    values = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in ("c_vc", "c_cap"):
+            values[parts[0].strip()] = float(parts[1])
+    if set(values) != {"c_vc", "c_cap"} or not 1e-12 < values["c_cap"] < values["c_vc"] < 20e-12:
+        raise BlockError(f"capacitances on vc not found or out of range: {values}")
+    return values["c_vc"], values["c_cap"]
+
+
+def noise(corner):
+    """Input-referred noise density of OTA1 into a held vc, with vo low."""
+    deck = held(corner, noise_input=True) + """\
+Vhold vc vcref 0
+Hout nout 0 vhold 1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+alterparam swing=-0.5
+reset
+noise v(nout) vd dec 20 10 1meg
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+"""
+    run(corner, "noise", deck)
+    data, sweep = table(corner, "noise.txt", ["inoise_spectrum"])
+    return data[sweep], data["inoise_spectrum"]
+
+
+def rppd_noise_ratio(corner):
+    """.noise of one rppd against 4kTR: near 1 when the kit's resistor model makes thermal noise."""
+    r1 = netlist.instance("XR1").split()
+    r1[1:4] = ["nr", "0", "0"]
+    deck = f"""\
+.include {corner.header}
+Ir 0 nr dc 1u ac 0
+{' '.join(r1)}
+.control
+set num_threads=1
+op
+let r_ohm = v(nr)/1u
+print r_ohm
+noise v(nr) ir lin 1 10k 10k
+setplot noise1
+let density = onoise_spectrum
+print density
+.endc
+"""
+    text = run(corner, "rppd_noise", deck)
+    values = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in ("r_ohm", "density"):
+            values[parts[0].strip()] = float(parts[1])
+    if len(values) != 2 or values["r_ohm"] <= 0:
+        raise BlockError(f"the rppd noise run printed {values}")
+    thermal = math.sqrt(4 * K_BOLTZMANN * (corner.temp + 273.15) * values["r_ohm"])
+    return values["density"] / thermal, values["r_ohm"]
+
+
+def ramp_schedule(corner, slopes, start=1.5e-6, hold=0.3e-6):
+    """PWL points of vc and of the input: for each input, two cycles of a rise and a fall at its slopes."""
+    middle = corner.vdd / 2
+    time, level = [0.0, start], [middle - RAMP, middle - RAMP]
+    drive = [(0.0, slopes[0][0])]
+    ramps = []
+    for vin, up, down in slopes:
+        drive += [(time[-1], drive[-1][1]), (time[-1] + 2e-9, vin)]
+        for _ in range(2):
+            for rising, slope in ((True, up), (False, down)):
+                begin = time[-1]
+                end = begin + 2 * RAMP / slope
+                time += [end, end + hold]
+                target = middle + RAMP if rising else middle - RAMP
+                level += [target, target]
+                ramps.append((vin, rising, slope, begin, end))
+    return time, level, drive, ramps
+
+
+def trips(corner, c_vc, c_cap, vin_grid, up, down):
+    """Trip levels and loop delays from vc ramped at the slopes that OTA1 gives, C_int taken out.
+
+    The ramp source carries OTA1's current less the charge of what stays on vc. The trip is vc
+    where vo crosses vmid, the delay runs from there to the zero crossing of OTA1's current.
+    """
+    slopes = []
+    for vin in TRIP_INPUTS:
+        i_up = np.interp(vin, vin_grid, up.mean(axis=0))
+        i_down = np.interp(vin, vin_grid, down.mean(axis=0))
+        slopes.append((vin, i_up / c_vc, i_down / c_vc))
+    time, level, drive, ramps = ramp_schedule(corner, slopes)
+    pwl_vc = " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(time, level))
+    pwl_in = " ".join(f"{t:.6g} {v:.6g}" for t, v in drive)
+    stop = time[-1]
+    deck = fixture(corner, netlist.opened("sdm_open", ["XCint"]), ramped=True) + f"""\
+Ven en 0 pwl(0 0 0.2u 0 0.205u {{dvdd}})
+Vd vd 0 pwl({pwl_in})
+Vramp vc 0 pwl({pwl_vc})
+.tran 1n {stop:.6g} 0 1n uic
+.control
+set num_threads=1
+save v(vc) v(vx) v(vo) v(vmid) i(vramp)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt v(vc) v(vx) v(vo) v(vmid) i(vramp)
+.endc
+"""
+    run(corner, "trips", deck)
+    wave, _ = table(corner, "ramp.txt", ["v(vc)", "v(vx)", "v(vo)", "v(vmid)", "i(vramp)"])
+    return trip_tables(wave, ramps, c_vc - c_cap, c_vc)
+
+
+def trip_tables(wave, ramps, parasitic, c_vc):
+    """Trip level and delay of every ramp, averaged over the two phases at each slope, and the static levels.
+
+    The trip is vc where vo crosses vmid, which is where dout switches. vc is taken from the mean
+    of vmid, because vmid itself spikes by about 20 mV at each edge. OTA1 turns gradually, so the
+    turn is the corner of the two straight ramps that its charge would give vc: vc is integrated
+    from OTA1's current through the edge, and the incoming ramp is intersected with the outgoing one.
+    The delay runs from the trip to that corner.
+    """
+    t = wave["time"]
+    settled = t > 1.0e-6
+    reference = float(np.median(wave["v(vmid)"][settled]))
+    vc = wave["v(vc)"] - reference
+    vo = wave["v(vo)"] - wave["v(vmid)"]
+    vx = wave["v(vx)"] - reference
+    current = wave["i(vramp)"] + parasitic * np.gradient(wave["v(vc)"], t)
+
+    upper, lower, levels = [], [], {"thr_hi": [], "thr_lo": [], "swing_hi": [], "swing_lo": []}
+    for vin, rising, slope, begin, end in ramps:
+        sign = 1 if rising else -1
+        inside = (t >= begin) & (t <= end)
+        tw, vow = t[inside], vo[inside] * sign
+        cross = np.nonzero((vow[:-1] <= 0) & (vow[1:] > 0))[0]
+        if len(cross) != 1:
+            raise BlockError(f"vo crosses vmid {len(cross)} times on the ramp at {begin * 1e6:.2f} us")
+        k = cross[0]
+        t_x = tw[k] - vow[k] * (tw[k + 1] - tw[k]) / (vow[k + 1] - vow[k])
+        level = float(np.interp(t_x, t, vc))
+
+        # free vc through the edge, from 80 mV ahead of the trip to 250 ns after it
+        t_a = max(t_x - 0.08 / slope, begin, t_x - 400e-9)
+        t_b = t_x + 250e-9
+        window = (t >= t_a) & (t <= t_b)
+        tf, charge = t[window], current[window]
+        free = np.interp(t_a, t, vc) + np.concatenate(([0.0], np.cumsum(
+            0.5 * (charge[1:] + charge[:-1]) * np.diff(tf)))) / c_vc
+        tail = tf > t_b - 30e-9
+        outgoing = float(np.mean(charge[tail])) / c_vc
+        if outgoing * sign >= 0 or np.ptp(charge[tail]) > 0.05 * abs(np.mean(charge[tail])):
+            raise BlockError(f"OTA1's current has not turned and settled 250 ns after the trip at {t_x * 1e6:.3f} us")
+        incoming = slope * sign
+        corner = (free[-1] - np.interp(t_a, t, vc) + incoming * t_a - outgoing * tf[-1]) / (incoming - outgoing)
+        (upper if rising else lower).append((slope, level, corner - t_x))
+
+        # static levels at the end of the hold that follows
+        index = np.argmin(np.abs(t - (end + 0.29e-6)))
+        levels["thr_lo" if rising else "thr_hi"].append(vx[index])
+        levels["swing_hi" if rising else "swing_lo"].append(vo[index])
+
+    if not upper or not lower:
+        raise BlockError("the trip run needs rising and falling ramps")
+
+    def table_of(points):
+        # both phases at each input: average the pairs of equal slope
+        points = sorted(points)
+        keys = sorted({round(p[0], -3) for p in points})
+        rows = np.array([[np.mean([p[i] for p in points if round(p[0], -3) == key]) for i in range(3)]
+                         for key in keys])
+        return loop.Trip(rows[:, 0], rows[:, 1], rows[:, 2])
+
+    static = {name: float(np.mean(values)) for name, values in levels.items()}
+    return table_of(upper), table_of(lower), static
+
+
+def band_noise(frequency, density, low, high):
+    """rms of a one-sided density from low to high, trapezoidal on a log grid."""
+    inside = (frequency >= low) & (frequency <= high)
+    if inside.sum() < 2:
+        raise BlockError(f"the noise run has no points from {low} to {high} Hz")
+    return math.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside]))

@@ -1,0 +1,191 @@
+"""The modulator's loop as ramps of vc between the trip levels of the Schmitt trigger.
+
+While dout is low, OTA1 charges C_int and vc rises at i_up/C. When vc reaches the upper trip
+level, vo crosses vmid (dout rises and the DEM phase toggles), and vc runs on at the same slope
+for the loop delay until OTA1's current turns. It then falls at i_down/C to the lower trip level,
+dout falls, and vc runs on for the loop delay before it rises again. The currents depend on the
+input and on the phase, the trip levels and delays on the slope.
+"""
+
+import dataclasses
+import json
+import math
+
+import numpy as np
+
+
+class ParameterError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Trip:
+    """Trip level and loop delay of one edge against the slope of vc that reaches it."""
+
+    slope: np.ndarray   # V/s, ascending
+    level: np.ndarray   # vc at the crossing of vo through vmid, V from vmid
+    delay: np.ndarray   # from that crossing to the turn of OTA1's current, s
+
+    def at(self, slope):
+        if not self.slope[0] * 0.5 <= slope <= self.slope[-1] * 2:
+            raise ParameterError(f"slope {slope:.4g} V/s is far outside the trip table "
+                                 f"({self.slope[0]:.4g} to {self.slope[-1]:.4g} V/s)")
+        return (float(np.interp(slope, self.slope, self.level)),
+                float(np.interp(slope, self.slope, self.delay)))
+
+
+@dataclasses.dataclass
+class Parameters:
+    c_int: float            # F, everything on vc
+    vin: np.ndarray         # V, grid of differential inputs, ascending
+    i_up: np.ndarray        # A, shape (2, len(vin)): OTA1 current into vc with vo low, per phase
+    i_down: np.ndarray      # A, shape (2, len(vin)): current out of vc with vo high, per phase
+    upper: Trip             # reached while vc rises, dout rises there
+    lower: Trip             # reached while vc falls (level below vmid), dout falls there
+    noise: float = 0.0      # V/sqrt(Hz), input-referred, white in the band of interest
+    corner: str = "ideal"
+
+    def currents(self, vin, phase):
+        if not self.vin[0] <= vin <= self.vin[-1]:
+            raise ParameterError(f"input {vin * 1e3:.1f} mV is outside the model's "
+                                 f"{self.vin[0] * 1e3:.0f} to {self.vin[-1] * 1e3:.0f} mV")
+        up = float(np.interp(vin, self.vin, self.i_up[phase]))
+        down = float(np.interp(vin, self.vin, self.i_down[phase]))
+        if up <= 0 or down <= 0:
+            raise ParameterError(f"the loop stalls at {vin * 1e3:.1f} mV (i_up {up:.3g} A, i_down {down:.3g} A)")
+        return up, down
+
+    @classmethod
+    def ideal(cls, i_b=4e-6, g_a=14e-6, c_int=3.9e-12, threshold=0.25, delay=0.0, noise=0.0):
+        """Straight-line OTA1, fixed thresholds at vmid -+ threshold, one loop delay."""
+        vin = np.linspace(-0.45, 0.45, 91)
+        up = np.tile(i_b + g_a * vin, (2, 1))
+        down = np.tile(i_b - g_a * vin, (2, 1))
+        slopes = np.array([1e3, 1e9])
+        upper = Trip(slopes, np.full(2, threshold), np.full(2, delay))
+        lower = Trip(slopes, np.full(2, -threshold), np.full(2, delay))
+        return cls(c_int, vin, up, down, upper, lower, noise)
+
+    def to_json(self):
+        def trip(t):
+            return {"slope": t.slope.tolist(), "level": t.level.tolist(), "delay": t.delay.tolist()}
+        return json.dumps({"corner": self.corner, "c_int": self.c_int, "noise": self.noise,
+                           "vin": self.vin.tolist(), "i_up": self.i_up.tolist(), "i_down": self.i_down.tolist(),
+                           "upper": trip(self.upper), "lower": trip(self.lower)}, indent=1)
+
+    @classmethod
+    def from_json(cls, text):
+        try:
+            data = json.loads(text)
+            vin = np.array(data["vin"], float)
+            trips = [Trip(*(np.array(data[side][key], float) for key in ("slope", "level", "delay")))
+                     for side in ("upper", "lower")]
+            params = cls(float(data["c_int"]), vin, np.array(data["i_up"], float), np.array(data["i_down"], float),
+                         trips[0], trips[1], float(data.get("noise", 0.0)), str(data.get("corner", "")))
+        except (ValueError, KeyError, TypeError) as error:
+            raise ParameterError(f"garbled parameters: {error!r}") from None
+        params.check()
+        return params
+
+    @classmethod
+    def load(cls, path):
+        try:
+            with open(path) as handle:
+                return cls.from_json(handle.read())
+        except OSError as error:
+            raise ParameterError(f"no parameter file: {error}") from None
+
+    def check(self):
+        if not (self.c_int > 0 and math.isfinite(self.c_int)):
+            raise ParameterError(f"C_int {self.c_int}")
+        n = len(self.vin)
+        if n < 2 or np.any(np.diff(self.vin) <= 0):
+            raise ParameterError("the input grid must ascend")
+        for name in ("i_up", "i_down"):
+            if getattr(self, name).shape != (2, n):
+                raise ParameterError(f"{name} must have two phases of {n} points")
+        for trip in (self.upper, self.lower):
+            if not len(trip.slope) == len(trip.level) == len(trip.delay) >= 1 or np.any(np.diff(trip.slope) <= 0):
+                raise ParameterError("a trip table is empty, uneven or not ascending in slope")
+        values = [self.c_int, self.noise, self.i_up, self.i_down] + [
+            getattr(t, k) for t in (self.upper, self.lower) for k in ("slope", "level", "delay")]
+        if not all(np.all(np.isfinite(v)) for v in values):
+            raise ParameterError("a parameter is not finite")
+        if not self.upper.level.min() > self.lower.level.max():
+            raise ParameterError("the upper trip level is not above the lower one")
+
+
+@dataclasses.dataclass
+class Edges:
+    rises: np.ndarray   # s
+    falls: np.ndarray   # s, falls[k] follows rises[k]
+
+
+def _input(vin, t):
+    return float(vin(t)) if callable(vin) else float(vin)
+
+
+def _ramp(params, vin, t, height, phase, rising, rng):
+    """Duration of a ramp of the given height that starts at t, its slope and the trip it meets."""
+    trip = params.upper if rising else params.lower
+    duration = None
+    middle = t
+    for _ in range(3):
+        value = _input(vin, middle)
+        if rng is not None and params.noise > 0 and duration:
+            # white input noise averaged over the ramp, one-sided density e: variance e^2 / (2 T)
+            value += rng.normal(0.0, params.noise / math.sqrt(2 * duration))
+        up, down = params.currents(value, phase)
+        slope = (up if rising else down) / params.c_int
+        level, delay = trip.at(slope)
+        duration = height(level) / slope
+        if duration <= 0:
+            raise ParameterError("a ramp has no length: the trip levels and delays overlap")
+        middle = t + duration / 2
+    return duration, slope, level, delay
+
+
+def dout_edges(params, vin, t_stop, seed=None, phase=0):
+    """dout's rising and falling edges from t = 0 to t_stop, starting at the lower turn with dout low.
+
+    vin is a differential input in V, or a function of time. With a seed, input noise of the
+    parameters' density is added, the same for the same seed.
+    """
+    rng = np.random.default_rng(seed) if seed is not None else None
+    level, delay = params.lower.at(params.currents(_input(vin, 0.0), phase)[1] / params.c_int)
+    vc = level - params.currents(_input(vin, 0.0), phase)[1] / params.c_int * delay
+    t = 0.0
+    rises, falls = [], []
+    while True:
+        duration, slope, level, delay = _ramp(params, vin, t, lambda lv: lv - vc, phase, True, rng)
+        t += duration
+        if t > t_stop:
+            break
+        rises.append(t)
+        phase ^= 1
+        vc = level + slope * delay
+        t += delay
+
+        duration, slope, level, delay = _ramp(params, vin, t, lambda lv: vc - lv, phase, False, rng)
+        t += duration
+        if t > t_stop:
+            break
+        falls.append(t)
+        vc = level - slope * delay
+        t += delay
+    return Edges(np.array(rises), np.array(falls))
+
+
+def duty_and_frequency(params, vin, pairs=4):
+    """Duty and frequency of dout at a DC input, over whole pairs of periods in steady state."""
+    up, down = params.currents(vin, 0)
+    period = params.c_int * (params.upper.level.mean() - params.lower.level.mean()) * (1 / up + 1 / down)
+    edges = dout_edges(params, vin, (2 * pairs + 3) * period * 1.5)
+    rises, falls = edges.rises, edges.falls
+    first = 2
+    count = 2 * pairs
+    if len(rises) < first + count + 1:
+        raise ParameterError("too few periods in the model run")
+    start, stop = rises[first], rises[first + count]
+    high = np.sum(falls[first:first + count] - rises[first:first + count])
+    return high / (stop - start), count / (stop - start)

@@ -1,0 +1,203 @@
+"""Short tests of the loop model, its parameter file, the trip measurement and the spectrum."""
+
+import json
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import blocks, loop, netlist, spectrum  # noqa: E402
+
+I_B, G_A, C_INT, THRESHOLD = 4e-6, 14e-6, 3.9e-12, 0.25
+
+
+def ideal(**changes):
+    values = dict(i_b=I_B, g_a=G_A, c_int=C_INT, threshold=THRESHOLD)
+    values.update(changes)
+    return loop.Parameters.ideal(**values)
+
+
+# loop equations
+
+def test_idle_frequency_of_ideal_parameters():
+    duty, frequency = loop.duty_and_frequency(ideal(), 0.0)
+    assert frequency == pytest.approx(I_B / (4 * C_INT * THRESHOLD), rel=1e-9)
+    assert duty == pytest.approx(0.5, abs=1e-12)
+
+
+@pytest.mark.parametrize("vin", [-0.15, -0.05, 0.1, 0.2])
+def test_duty_of_ideal_parameters(vin):
+    duty, frequency = loop.duty_and_frequency(ideal(), vin)
+    assert duty == pytest.approx(0.5 + G_A * vin / (2 * I_B), abs=1e-12)
+    assert frequency == pytest.approx(I_B / (4 * C_INT * THRESHOLD) * (1 - (G_A * vin / I_B) ** 2), rel=1e-9)
+
+
+def test_factor_of_two_and_sign_are_seen():
+    _, base = loop.duty_and_frequency(ideal(), 0.0)
+    _, double = loop.duty_and_frequency(ideal(c_int=2 * C_INT), 0.0)
+    assert double == pytest.approx(base / 2, rel=1e-9)
+    high, _ = loop.duty_and_frequency(ideal(), 0.1)
+    low, _ = loop.duty_and_frequency(ideal(), -0.1)
+    assert high > 0.5 > low
+    assert high - 0.5 == pytest.approx(0.5 - low, abs=1e-12)
+
+
+def test_delay_adds_four_delays_to_the_period():
+    _, plain = loop.duty_and_frequency(ideal(), 0.0)
+    duty, delayed = loop.duty_and_frequency(ideal(delay=10e-9), 0.0)
+    assert 1 / delayed == pytest.approx(1 / plain + 2 * 10e-9 * 2, rel=1e-9)
+    assert duty == pytest.approx(0.5, abs=1e-12)
+
+
+def test_alternating_phase_error_cancels_over_a_pair():
+    params = ideal()
+    params.i_up = params.i_up * np.array([[1.02], [0.98]])
+    params.i_down = params.i_down * np.array([[0.98], [1.02]])
+    edges = loop.dout_edges(params, 0.0, 10e-6)
+    highs = edges.falls[:6] - edges.rises[:6]
+    periods = np.diff(edges.rises[:7])
+    single = highs / periods
+    assert abs(single[0] - single[1]) > 0.01
+    assert highs[2:4].sum() / periods[2:4].sum() == pytest.approx(0.5, abs=2e-4)
+
+
+def test_input_outside_the_grid_fails():
+    with pytest.raises(loop.ParameterError):
+        loop.duty_and_frequency(ideal(), 0.6)
+
+
+def test_stalled_loop_fails():
+    with pytest.raises(loop.ParameterError):
+        loop.duty_and_frequency(ideal(), 0.3)
+
+
+# parameter file
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(ideal(delay=3e-9).to_json())
+    loaded = loop.Parameters.load(str(path))
+    assert loop.duty_and_frequency(loaded, 0.1) == pytest.approx(loop.duty_and_frequency(ideal(delay=3e-9), 0.1))
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(loop.ParameterError):
+        loop.Parameters.load(str(tmp_path / "none.json"))
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("c_int"),
+    lambda data: data.update(c_int="three"),
+    lambda data: data.update(i_up=data["i_up"][:1]),
+    lambda data: data["upper"].update(level=[-1.0, -1.0]),
+    lambda data: data.update(vin=list(reversed(data["vin"]))),
+    lambda data: data.update(c_int=float("nan")),
+])
+def test_garbled_parameter_file_fails(change):
+    data = json.loads(ideal().to_json())
+    change(data)
+    with pytest.raises(loop.ParameterError):
+        loop.Parameters.from_json(json.dumps(data))
+
+
+def test_truncated_parameter_file_fails():
+    with pytest.raises(loop.ParameterError):
+        loop.Parameters.from_json(ideal().to_json()[:200])
+
+
+# trip measurement on a made-up ramp
+
+def synthetic_ramps(level, delay, slope=1e6, swing=0.5, transition=20e-9):
+    """vc ramps up, then down, between -+0.4 V. vo crosses vmid when vc passes -+level, and OTA1's
+    current turns linearly over transition, centred on delay after each crossing."""
+    t = np.arange(0, 2.5e-6, 0.5e-9)
+    length = 0.8 / slope
+    up, down = 0.1e-6, 0.1e-6 + length + 0.3e-6
+    vc = np.interp(t, [0, up, up + length, down, down + length], [-0.4, -0.4, 0.4, 0.4, -0.4])
+    rise = up + (level + 0.4) / slope
+    fall = down + (0.4 + level) / slope
+    vo = np.interp(t, [0, rise - 1e-9, rise + 1e-9, fall - 1e-9, fall + 1e-9], [-swing, -swing, swing, swing, -swing])
+    current = slope * C_INT * np.interp(t, [0, rise + delay - transition / 2, rise + delay + transition / 2,
+                                            fall + delay - transition / 2, fall + delay + transition / 2],
+                                        [1, 1, -1, -1, 1])
+    wave = {"time": t, "v(vc)": vc + 1.65, "v(vmid)": np.full_like(t, 1.65), "v(vo)": vo + 1.65,
+            "v(vx)": np.where(vo > 0, -0.25, 0.25) + 1.65, "i(vramp)": current}
+    return wave, [(0.0, True, slope, up, up + length), (0.0, False, slope, down, down + length)]
+
+
+@pytest.mark.parametrize("level, delay", [(0.23, 6e-9), (0.21, -2e-9), (0.25, 20e-9)])
+def test_trip_level_and_delay_known_answer(level, delay):
+    wave, ramps = synthetic_ramps(level, delay)
+    upper, lower, static = blocks.trip_tables(wave, ramps, 0.0, C_INT)
+    assert upper.level[0] == pytest.approx(level, abs=1e-4)
+    assert lower.level[0] == pytest.approx(-level, abs=1e-4)
+    assert upper.delay[0] == pytest.approx(delay, abs=0.3e-9)
+    assert lower.delay[0] == pytest.approx(delay, abs=0.3e-9)
+    assert static["thr_lo"] == pytest.approx(-0.25) and static["thr_hi"] == pytest.approx(0.25)
+
+
+def test_trip_without_a_crossing_fails():
+    wave, ramps = synthetic_ramps(0.23, 5e-9)
+    wave["v(vo)"] = np.full_like(wave["time"], 1.15)
+    with pytest.raises(blocks.BlockError):
+        blocks.trip_tables(wave, ramps, 0.0, C_INT)
+
+
+def test_band_noise_of_a_flat_density():
+    frequency = np.logspace(1, 6, 101)
+    density = np.full_like(frequency, 100e-9)
+    assert blocks.band_noise(frequency, density, 10, 1e4) == pytest.approx(100e-9 * math.sqrt(1e4 - 10), rel=1e-6)
+    with pytest.raises(blocks.BlockError):
+        blocks.band_noise(frequency, density, 2e6, 3e6)
+
+
+# spectrum
+
+def test_sndr_of_a_tone_with_a_harmonic():
+    rate, n, tone = 256e3, 16384, 1e3
+    t = np.arange(n) / rate
+    clean = np.sin(2 * np.pi * tone * t)
+    assert spectrum.sndr_of(clean + 0.01 * np.sin(2 * np.pi * 2 * tone * t), rate, tone) == pytest.approx(40, abs=0.1)
+    assert spectrum.sndr_of(clean + 0.001 * np.sin(2 * np.pi * 1.5 * tone * t), rate, tone) == pytest.approx(60, abs=0.1)
+
+
+def test_sndr_of_white_noise():
+    rate, n, tone = 256e3, 16384, 1e3
+    rng = np.random.default_rng(3)
+    t = np.arange(n) / rate
+    noise = rng.normal(0, 1e-3, n)
+    # noise in 2 kHz of a 128 kHz Nyquist band
+    expected = 10 * math.log10(0.5 / (1e-6 * 2e3 / (rate / 2)))
+    assert spectrum.sndr_of(np.sin(2 * np.pi * tone * t) + noise, rate, tone) == pytest.approx(expected, abs=1.0)
+
+
+def test_tone_off_a_bin_fails():
+    rate, n = 256e3, 16384
+    with pytest.raises(ValueError):
+        spectrum.sndr_of(np.sin(2 * np.pi * 1003.0 * np.arange(n) / rate), rate, 1003.0)
+
+
+def test_model_sndr_passes_the_timer_count():
+    assert 40 < spectrum.sndr(ideal(delay=3e-9)) < 70
+
+
+# opened top level and the bench outside signoff
+
+def test_opened_top_level_drops_instances():
+    text = netlist.opened("sdm_open", ["XCint", "Xphase"])
+    assert text.startswith(".subckt sdm_open ") and "XCint" not in text and "Xphase" not in text
+    assert "XR1 " in text
+    with pytest.raises(netlist.NetlistError):
+        netlist.opened("sdm_open", ["Xnothing"])
+
+
+def test_bench_outside_signoff_fails():
+    environ = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, env=environ,
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "not set" in result.stderr
