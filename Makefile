@@ -3,7 +3,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= idle
 CORNER ?= typical
 
-.PHONY: all setup idle sim test unit signoff tables layout layout-png crossings clean
+RECORDS := build/records
+MODEL_RUNS := $(RECORDS)/model/spec/model
+SIGNOFF_RUN ?= build/signoff/sdm
+
+.PHONY: all setup idle sim test unit signoff tables layout layout-png crossings records procedure datasheet clean
 
 all: idle
 
@@ -43,6 +47,25 @@ tables:
 # runs outside CI and rewrites doc/crossings.rst
 crossings: layout
 	python3 crossings/run.py
+
+# long records from the model, outside CI; the model bench at the three corners and its
+# block runs over supply and temperature
+$(MODEL_RUNS)/typical/params.json: | layout
+	signoff sim $(CONFIG) model --corner typical,slow_cold,fast_hot -j 3 --out $(RECORDS)/model
+
+$(RECORDS)/sweep/spec/model: | layout
+	MODEL_BLOCKS_ONLY=1 signoff sim $(CONFIG) model --corner typical --at temp=-40,27,85 --at vdd=3.0,3.3,3.6 -j 3 --out $(RECORDS)/sweep
+
+records: $(MODEL_RUNS)/typical/params.json $(RECORDS)/sweep/spec/model
+	python3 -m model.records $(MODEL_RUNS)/typical/params.json $(RECORDS)/sweep
+
+# tester limits from the model and the mismatch samples of a whole signoff run (SIGNOFF_RUN)
+procedure: $(MODEL_RUNS)/typical/params.json
+	python3 -m model.procedure $(SIGNOFF_RUN) $(MODEL_RUNS)/typical/params.json \
+		$(MODEL_RUNS)/slow_cold/params.json $(MODEL_RUNS)/fast_hot/params.json
+
+datasheet: records layout-png
+	python3 -m model.plots $(RECORDS)/records.json $(SIGNOFF_RUN)
 
 clean:
 	rm -rf build

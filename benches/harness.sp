@@ -1,36 +1,7 @@
-* modulator harness: supplies, reference, input network, pin loads
+* modulator harness: the fixture with en raised once at t_en and a static test select
 * the deck sets t_en, tsel1, tsel0 and drives vip and vin around cm
-* Every run starts from a 100 ns power-up ramp with uic, because the operating point
-* of the disabled circuit fails at some corners and mismatch samples. A 1 TOhm shunt
-* on every node (pA at avdd) keeps floating nodes defined. Decks keep the transient
-* step at 1 ns or less: with longer steps the Newton iteration fails where the
-* Schmitt loop regenerates slowly (timestep too small).
-.option rshunt=1e12
-.param t_ramp=0.1u
+.include $ROOT/benches/fixture.sp
 
-Vavdd avdd 0 pwl(0 0 {t_ramp} {vdd})
-Vdvdd dvdd 0 pwl(0 0 {t_ramp} {dvdd})
-
-* reference: 5 uA from avdd with 100 MOhm of output resistance, and a clamp that
-* gives it real compliance while the bias bank's enable switch is open (a bare
-* source drives the pin to tens of volts then). Its current is metered into iref.
-Vref avdd_ref 0 pwl(0 0 {t_ramp} {vdd})
-Iref avdd_ref iref_src 5u
-Riref avdd_ref iref_src 100meg
-XMclamp avdd_ref avdd_ref iref_src avdd_ref sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Viref iref_src iref 0
-
-Vcm cm 0 pwl(0 0 {t_ramp} {vdd/2})
-Rip vip inp 1k
-Rin vin inn 1k
 Ven en 0 pwl(0 0 {t_en} 0 {t_en+5n} {dvdd})
 Vtsel1 tsel1 0 pwl(0 0 {t_ramp} {tsel1*dvdd})
 Vtsel0 tsel0 0 pwl(0 0 {t_ramp} {tsel0*dvdd})
-
-* tester load on the test pin, one stdcell input on dout
-Ctpin tpin 0 20p
-Rtpin tpin 0 1meg
-Xload dload dout dvdd 0 sg13g2_inv_1
-Cload dload 0 5f
-
-Xdut inp inn iref en tsel1 tsel0 tpin dout avdd dvdd 0 sdm

@@ -17,6 +17,8 @@ RTL = ROOT / "rtl" / "sdm_capture.sv"
 BENCH = ROOT / "rtl" / "sdm_capture_tb.sv"
 RESET_BENCH = ROOT / "rtl" / "sdm_capture_reset_tb.sv"
 LOOP_DELAY = 15e-9
+# a mismatch sample's swapped mirrors, so single periods alternate by about 2 pp
+ALTERNATION = 0.02
 PERIOD_PS = 15625
 JOBS = 2
 TIMEOUT = 300
@@ -137,7 +139,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     programs = build(work)
 
-    params = loop.Parameters.ideal(delay=LOOP_DELAY)
+    params = loop.Parameters.ideal(delay=LOOP_DELAY, alternation=ALTERNATION)
     runs = [(case, prepare(case, params, work)) for case in cases()]
 
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:

@@ -1,5 +1,6 @@
 """Figures from the modulator benches' waveforms: python3 benches/post.py BENCH (run by the sign-off tool)."""
 
+import json
 import os
 import re
 import sys
@@ -173,6 +174,23 @@ def mode01(folder, values):
         dc.figure("freq_mhz", periods.frequency / 1e6)
 
 
+def overrange(folder, values):
+    t_back, t_stop, dvdd = need(values, "t_back", "t_stop", "dvdd")
+    wave, level = load(folder, dvdd)
+    time, dout = wave["time"], wave["v(dout)"]
+    frozen = (time > t_back / 2) & (time < t_back)
+    if frozen.sum() < 2:
+        raise dc.WaveformError("no samples while the input is beyond full scale")
+    dc.figure("frozen_dout_v", float(np.mean(dout[frozen])))
+    rises = dc.crossings(time, dout, level, rising=True)
+    rises = rises[rises > t_back]
+    if len(rises) < 2:
+        raise dc.WaveformError(f"dout rises {len(rises)} times after the input returns, need 2")
+    dc.figure("recovery_us", (rises[1] - t_back) * 1e6)
+    periods = dc.whole_periods(time, dout, level, rises[0], t_stop, count=4)
+    dc.figure("duty_after_pct", periods.duty * 100)
+
+
 READINGS = ("thr_lo_err_mv", "thr_hi_err_mv", "swing_hi_err_mv", "swing_lo_err_mv")
 
 
@@ -182,8 +200,90 @@ def muxread(folder, values):
     dc.figure("read_err_mv", error)
 
 
+def procedure(folder, values):
+    # The limits are read first, so a run that can't be judged fails before it prints a reading.
+    path = os.path.join("model", "procedure_limits.json")
+    try:
+        with open(path) as handle:
+            limits = json.load(handle)["limits"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise dc.WaveformError(f"limits {path}: {error!r}") from None
+    if not isinstance(limits, dict) or not limits:
+        raise dc.WaveformError(f"limits {path}: no limits")
+    for name, bound in limits.items():
+        usable = isinstance(bound, dict) and bound and set(bound) <= {"min", "max"} and all(
+            type(value) in (int, float) and np.isfinite(value) for value in bound.values())
+        if not usable or bound.get("min", -np.inf) > bound.get("max", np.inf):
+            raise dc.WaveformError(f"limits {path}: {name} has no usable min or max: {bound}")
+
+    (t_on, t_count, t_pos, t_neg, t_settle, t_vx, t_vx_neg, t_vo, t_vo_neg, t_vc, t_stop, t_off, t_read,
+     vdd, dvdd) = need(values, "t_on", "t_count", "t_pos", "t_neg", "t_settle", "t_vx", "t_vx_neg", "t_vo",
+                       "t_vo_neg", "t_vc", "t_stop", "t_off", "t_read", "vdd", "dvdd")
+    wave, level = load(folder, dvdd)
+    lacking = [name for name in ("v(tpin)", "i(vavdd)", "i(vdvdd)", "i(viref)") if name not in wave]
+    if lacking:
+        raise dc.WaveformError(f"wave.txt has no {', '.join(lacking)}")
+    time, dout, pin = wave["time"], wave["v(dout)"], wave["v(tpin)"]
+    if time[-1] < t_stop:
+        raise dc.WaveformError(f"the run ends at {time[-1]:.4g} s, before t_stop {t_stop:.4g} s")
+    readings = {}
+
+    # disabled, mode 00
+    begin, end = t_on / 2, t_on - 10e-9
+    drawn = (dc.mean_over(time, wave["i(viref)"], begin, end) - dc.mean_over(time, wave["i(vavdd)"], begin, end)
+             - dc.mean_over(time, wave["i(vdvdd)"], begin, end))
+    readings["disabled_ua"] = abs(drawn) * 1e6
+    disabled = (time >= begin) & (time <= end)
+    if disabled.sum() < 2:
+        raise dc.WaveformError("fewer than two samples of dout while disabled")
+    readings["dout_disabled_mv"] = float(np.max(np.abs(dout[disabled]))) * 1e3
+
+    # zero input
+    zero = dc.whole_periods(time, dout, level, t_count, t_pos, count=8)
+    readings["duty_zero_pct"] = zero.duty * 100
+    readings["freq_mhz"] = zero.frequency / 1e6
+
+    # full scale, loop running
+    high = dc.whole_periods(time, dout, level, t_pos + t_settle, t_neg).duty
+    low = dc.whole_periods(time, dout, level, t_neg + t_settle, t_vx).duty
+    readings["duty_pos_pct"] = high * 100
+    readings["duty_neg_pct"] = low * 100
+    readings["span_pp"] = (high - low) * 100
+
+    # frozen loop on tpin, each level read just before the next step
+    def pin_mv(stop):
+        return (dc.mean_over(time, pin, stop - t_read, stop) - vdd / 2) * 1e3
+
+    readings["thr_lo_mv"] = pin_mv(t_vx_neg)
+    readings["thr_hi_mv"] = pin_mv(t_vo)
+    readings["hyst_mv"] = readings["thr_hi_mv"] - readings["thr_lo_mv"]
+    readings["swing_hi_mv"] = pin_mv(t_vo_neg)
+    readings["swing_lo_mv"] = pin_mv(t_vc)
+    readings["swing_mv"] = readings["swing_hi_mv"] - readings["swing_lo_mv"]
+
+    # mode 01 at 0 V
+    rises = dc.crossings(time, dout, level, rising=True)
+    rises = rises[(rises >= t_vc + t_off) & (rises <= t_stop)]
+    readings["mode01_periods"] = max(len(rises) - 1, 0)
+
+    unmeasured = [name for name in limits if name not in readings]
+    if unmeasured:
+        raise dc.WaveformError(f"limits {path} name readings the bench does not take: {', '.join(unmeasured)}")
+    failed = 0
+    for name, value in readings.items():
+        dc.figure(name, value)
+        bound = limits.get(name, {})
+        for key in ("min", "max"):
+            if key in bound:
+                dc.figure(f"{name}_{key}", bound[key])
+        if value < bound.get("min", -np.inf) or value > bound.get("max", np.inf):
+            failed += 1
+    dc.figure("failed_steps", failed)
+
+
 BENCHES = {"idle": idle, "startup": startup, "supply": supply, "span": span, "inl": inl,
-           "offset": offset, "sine": sine, "mode01": mode01, "muxread": muxread}
+           "offset": offset, "sine": sine, "overrange": overrange, "mode01": mode01, "muxread": muxread,
+           "procedure": procedure}
 
 
 def main(argv):

@@ -74,8 +74,12 @@ def main():
         with open(os.path.join(corner.folder, "params.json"), "w") as handle:
             handle.write(params.to_json())
 
-        measured = transistor_loop(corner)
         modelled = [loop.duty_and_frequency(params, vin) for vin in COMPARED]
+        if os.environ.get("MODEL_BLOCKS_ONLY"):
+            # long records over supply and temperature take the parameters alone
+            dc.figure("model_freq_mhz", modelled[0][1] / 1e6)
+            return 0
+        measured = transistor_loop(corner)
         sndr = spectrum.sndr(params, seed=1)
     except (blocks.BlockError, loop.ParameterError, netlist.NetlistError, dc.WaveformError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

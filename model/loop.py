@@ -56,11 +56,16 @@ class Parameters:
         return up, down
 
     @classmethod
-    def ideal(cls, i_b=4e-6, g_a=14e-6, c_int=3.9e-12, threshold=0.25, delay=0.0, noise=0.0):
-        """Straight-line OTA1, fixed thresholds at vmid -+ threshold, one loop delay."""
+    def ideal(cls, i_b=4e-6, g_a=14e-6, c_int=3.9e-12, threshold=0.25, delay=0.0, noise=0.0, alternation=0.0):
+        """Straight-line OTA1, fixed thresholds at vmid -+ threshold, one loop delay.
+
+        alternation is the share by which both currents of OTA1 move, in opposite senses, from one
+        swap phase to the other, as a mirror mismatch does.
+        """
         vin = np.linspace(-0.45, 0.45, 91)
-        up = np.tile(i_b + g_a * vin, (2, 1))
-        down = np.tile(i_b - g_a * vin, (2, 1))
+        sense = np.array([[1 + alternation], [1 - alternation]])
+        up = np.tile(i_b + g_a * vin, (2, 1)) * sense
+        down = np.tile(i_b - g_a * vin, (2, 1)) * sense[::-1]
         slopes = np.array([1e3, 1e9])
         upper = Trip(slopes, np.full(2, threshold), np.full(2, delay))
         lower = Trip(slopes, np.full(2, -threshold), np.full(2, delay))

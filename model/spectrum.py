@@ -49,6 +49,11 @@ def sndr_of(samples, rate, tone, band=BAND):
 
 def sndr(params, seed=1, tone=1e3, amplitude_dbfs=-6.0, cycles=64, pairs=1, rate=256e3):
     """Model SNDR for a sine through the timer count; the record holds a whole number of cycles."""
+    return sndr_of(record(params, seed, tone, amplitude_dbfs, cycles, pairs, rate), rate, tone)
+
+
+def record(params, seed=1, tone=1e3, amplitude_dbfs=-6.0, cycles=64, pairs=1, rate=256e3):
+    """Duty from the timer counts of a sine, held over each window and sampled at rate."""
     amplitude = FULL_SCALE * 10 ** (amplitude_dbfs / 20)
     record = cycles / tone
     settle = 20e-6
@@ -69,4 +74,4 @@ def sndr(params, seed=1, tone=1e3, amplitude_dbfs=-6.0, cycles=64, pairs=1, rate
     count = int(round(record * rate))
     if first < 0 or first + count > len(duty):
         raise ValueError("the timer record is shorter than the tone cycles asked for")
-    return sndr_of(duty[first:first + count], rate, tone)
+    return duty[first:first + count]

@@ -1,0 +1,420 @@
+sdm: self-clocked OTA-C sigma-delta modulator
+=============================================
+
+sdm turns a ±200 mV differential input into a square wave on dout whose duty cycle is the
+period-mean input. It makes its own clock of about 1 MHz, needs no clock tree, and drives one
+input of a 1.2 V standard cell, where a 64 MHz timer counts its high time and period. It runs from
+a 3.3 V analog supply and a 1.2 V core supply on IHP SG13G2. A production tester screens it
+through its pins and one analog test pin. The untrimmed input-referred offset is below 6 mV.
+
+The modulator is a Schmitt-trigger relaxation loop that is also a first-order sigma-delta loop.
+OTA1 integrates the input against the fed-back output onto C_int. OTA2 compares the integrator
+node vc with the threshold node vx and drives R0, which sets vo. OTA3 follows vo and drives R1,
+which holds vx at vmid ± I3·R1. The duty cycle is D = 1/2 + gA·vin/(2·I_B), where gA is the
+transconductance of OTA1's degenerated input pair and I_B the tail of its fully switching
+feedback pair. OTA1's mirrors and half tails swap roles once per period, so their mismatch cancels
+over every pair of periods.
+
+::
+
+   inp ──1k──┐                                   ┌── R0 ── vmid
+   inn ──1k──┤ pair A ┐                          │
+             │        ├ OTA1 ── vc ──┬── (+) OTA2 ┴─ vo ──┬── outbuf ──┬── dout (dvdd, 0 while en low)
+   vmid ─────┤ pair B ┘  │ │         │   (−)              │            │
+   vo ───────┘     C_int │ phase   clamp  │               │            └── phase (÷2) ── OTA1 swaps
+                   to vss│        (en=0)  vx ── R1 ── vmid
+                                          └──── OTA3 (− vo, + vmid)
+   iref ── bias bank ── OTA1, OTA2, OTA3, outbuf         avdd/2 ── vmid generator ── vmid
+   en, tsel1, tsel0 (dvdd) ── level-up ── decode ── T-switches from vc, vx, vo ── tpin
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - avdd
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - dvdd
+     - supply
+     - 1.08 to 1.32 V
+     - core supply for dout and the control inputs
+   * - vss
+     - ground
+     - 0 V
+     - common ground
+   * - inp, inn
+     - input
+     - avdd
+     - differential input, ±200 mV full scale
+   * - iref
+     - input
+     - avdd
+     - 5 µA reference current sunk into the bias bank
+   * - en
+     - input
+     - dvdd
+     - enable, high active
+   * - tsel1, tsel0
+     - input
+     - dvdd
+     - test select: 00 off, 01 vc, 10 vx, 11 vo
+   * - tpin
+     - analog
+     - avdd
+     - test pin
+   * - dout
+     - output
+     - dvdd
+     - duty-cycle output, one sg13g2_stdcell input
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - avdd
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - dvdd
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - −40 °C
+     - 27 °C
+     - 85 °C
+   * - iref
+     -
+     - 5 µA
+     -
+   * - Input source resistance, each pin
+     -
+     - 1 kΩ
+     -
+   * - Input common mode
+     - avdd/2 − 0.4 V
+     - avdd/2
+     - avdd/2 + 0.25 V
+
+How the figures were made
+-------------------------
+
+The corners are typical (tt, 3.3 V, 1.2 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, 1.08 V,
+−40 °C) and fast_hot (ff, bcs passives, 3.6 V, 1.32 V, 85 °C). Minimum and maximum are over
+those three corners unless a row names fewer. Each figure names its run and its view:
+
+- *CI fbce9e1*: the whole ``.ci/run`` on a clean clone at commit fbce9e1. Rows of the whole
+  loop simulate the extracted core (sdm_core, capacitance only) with every other block as
+  its schematic (view *extracted core*). Block benches simulate schematics (view *schematic*).
+  No circuit file has changed since that run.
+- *model*: the model bench (``signoff sim signoff/sdm.toml model``) at commit 7c8c6de, whose
+  block runs and transistor loop use the extracted core as well.
+- *records*: ``make records``, the model alone (doc/model_records.rst).
+- *procedure*: ``make procedure`` (doc/procedure_results.rst).
+- *bench runs*: single ``signoff sim`` runs of the span and overrange benches at commit 7c8c6de
+  with the working tree of this change, extracted core.
+
+Electrical characteristics
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Run, view
+   * - Idle frequency
+     - 0 V input
+     - 0.864 MHz
+     - 1.037 MHz
+     - 1.280 MHz
+     - CI fbce9e1, extracted core
+   * - Idle frequency with mismatch
+     - mean ∓ 3σ of 10 samples
+     - 0.799 MHz
+     -
+     - 1.350 MHz
+     - CI fbce9e1, extracted core
+   * - Duty at 0 V
+     -
+     -
+     - 50.01 %
+     -
+     - CI fbce9e1, extracted core
+   * - Offset, \|mean\| + 3σ
+     - 40 samples, typical
+     -
+     - 2.54 mV
+     - 6 mV (limit)
+     - CI fbce9e1, extracted core
+   * - Offset mean and σ
+     - 40 samples, typical
+     -
+     - −0.13 mV, 0.81 mV
+     -
+     - CI fbce9e1, extracted core
+   * - Offset, \|mean\| + 3σ, extreme corners
+     - 8 samples each
+     -
+     -
+     - 2.60 mV
+     - CI fbce9e1, extracted core
+   * - Duty span, −200 to +200 mV
+     -
+     - 65.7 pp
+     - 68.5 pp
+     - 72.0 pp
+     - CI fbce9e1, extracted core
+   * - Slope at 0 V
+     -
+     - 0.165 %/mV
+     - 0.175 %/mV
+     - 0.180 %/mV
+     - model (block runs)
+   * - Duty INL, endpoint
+     - 9 inputs, typical
+     -
+     - 0.087 % of span
+     -
+     - CI fbce9e1, extracted core
+   * - Duty INL, endpoint
+     - 81 inputs, typical
+     -
+     - see records
+     -
+     - records
+   * - Per-period tracking of a 20 kHz, 150 mV sine
+     - typical
+     -
+     - 0.135 pp
+     -
+     - CI fbce9e1, extracted core
+   * - First full period after en
+     - 0 V input
+     - 2.77 µs
+     - 3.08 µs
+     - 3.35 µs
+     - CI fbce9e1, extracted core
+   * - Supply current, en high
+     - avdd, dvdd and iref, typical
+     -
+     - 92.8 µA
+     - 120 µA (limit)
+     - CI fbce9e1, extracted core
+   * - Supply current, en low
+     - avdd and dvdd
+     - 0.13 µA
+     - 0.17 µA
+     - 0.32 µA
+     - CI fbce9e1, extracted core
+   * - dout while en low
+     -
+     -
+     - 0.28 mV
+     - 0.72 mV
+     - CI fbce9e1, extracted core
+   * - Loop delay, threshold crossing to turn of vc
+     - mean, 0 V
+     - 12.6 ns
+     - 14.5 ns
+     - 15.0 ns
+     - CI fbce9e1, extracted core
+   * - Thresholds vx − vmid
+     - frozen, no pin load
+     - ±222 to ±232 mV
+     - +241, −250 mV
+     - ±258 to ±267 mV
+     - model (block runs)
+   * - Swing vo − vmid
+     - frozen, no pin load
+     - ±463 to ±477 mV
+     - +503, −512 mV
+     - ±541 to ±544 mV
+     - model (block runs)
+   * - vmid peak deviation at the edges
+     - 0 V
+     - 18.9 mV
+     - 19.9 mV
+     - 20.2 mV
+     - CI fbce9e1, extracted core
+   * - Test mux leakage into vc
+     - fast_hot, tpin at 0 V or avdd
+     -
+     -
+     - 1.3 pA
+     - CI fbce9e1, schematic
+   * - Input-referred noise, 10 Hz to 2 kHz
+     - estimate from .noise
+     - 127 µV
+     - 133 µV
+     - 135 µV
+     - model (block runs)
+   * - Input-referred noise density at 1 kHz
+     - estimate from .noise
+     - 1.55 µV/√Hz
+     - 1.62 µV/√Hz
+     - 1.65 µV/√Hz
+     - model (block runs)
+   * - SNDR, −6 dBFS 1 kHz sine, 2 kHz band
+     - 64 MHz timer over pairs
+     - 47.4 dB
+     - 49.6 dB
+     -
+     - model
+
+The input common-mode range was measured with the span bench at slow_cold and fast_hot, with
+the common mode moved from avdd/2 by −0.4, −0.25, −0.1, +0.1, +0.25 and +0.4 V (bench runs). From
+−0.4 to +0.25 V the span stays within 0.2 pp of its value at avdd/2 and the mid-scale duty within
+0.05 pp. At +0.4 V and slow_cold (avdd = 3.0 V) the span grows by 2.0 pp, because pair A and its
+half tails run out of headroom under avdd. Beyond ±0.4 V was not measured.
+
+The noise is an estimate. ngspice has no periodic noise analysis, so the model bench runs .noise
+on OTA1 with its phase held, vo held at one rail and vc held at vmid, and refers the output
+current noise to the input. The kit's rppd resistor makes its full thermal noise in .noise (a
+lone R1 gave 1.0006 times 4kTR). The estimate counts the flicker noise of OTA1's mirrors
+unchopped, although the swapping moves it to half the loop frequency in the real circuit, so it
+is pessimistic at low frequencies. The SNDR is limited about equally by this noise and by the
+64 MHz timer's quantisation of the edges, which beats with the loop's own period.
+
+Model agreement
+---------------
+
+The model runs each ramp of vc between the trip levels at the slope that OTA1's current gives,
+with the loop delay after each trip and the currents of each swap phase. Its parameters come
+from block runs at the same corner (OTA1's DC currents in both phases, the capacitance on vc, the
+trip levels and delays from vc ramped at the model's own slopes, and the .noise density). The same
+bench runs the whole loop on transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model idle
+     - Transistor idle
+     - Frequency error
+     - Worst duty error (−150, 0, +150 mV)
+   * - typical
+     - 1.0418 MHz
+     - 1.0372 MHz
+     - 0.44 %
+     - 0.045 pp
+   * - slow_cold
+     - 0.8685 MHz
+     - 0.8644 MHz
+     - 0.48 %
+     - 0.071 pp
+   * - fast_hot
+     - 1.2876 MHz
+     - 1.2799 MHz
+     - 0.60 %
+     - 0.077 pp
+
+The limits are 5 % and 1 pp.
+
+Counting dout
+-------------
+
+The duty and the period must be counted over whole pairs of periods. OTA1's mirrors and half
+tails swap once per period, so in a part with mismatch the duty of single periods alternates by up
+to a few percentage points (about 25 mV of input), and only the mean over a pair is right. The
+capture logic rtl/sdm_capture.sv synchronises dout into a 64 MHz clock and counts the high time and
+the period over 2·pairs periods, with a valid strobe at the end of each window. Its registers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Width
+     - Description
+   * - pairs
+     - 8
+     - pairs of periods in a window; 0 stops counting
+   * - high_count
+     - 24
+     - clock cycles with dout high in the last window
+   * - period_count
+     - 24
+     - clock cycles in the last window
+   * - valid
+     - 1
+     - one-cycle strobe when both counts are updated
+
+The duty is high_count/period_count, and the input follows as
+vin = (duty − 0.5)/slope. Routed on sg13g2 at 64 MHz it has 681 cells and positive setup and
+hold slack at the slow and fast corners with a 5 % derate (flow/run.py).
+
+Beyond full scale
+-----------------
+
+Past about ±0.29 V (x = gA·vin/I_B = 1) OTA1's net current into C_int no longer reverses, so the
+loop stops with vo at one rail and dout static, high for a positive input and low for a negative
+one. The test modes use this at ±0.45 V to freeze the loop. When the input returns to 0 V after
++0.45 V, vc has to come back from beyond the threshold, and the first full period of dout ends
+3.46 µs after the input's return at slow_cold, with the duty of the following periods at
+50.02 % (overrange bench, bench run). The row overrange_recovery holds this under 5 µs at every
+corner.
+
+Test modes
+----------
+
+tsel is changed only while en is low. Modes 10 and 11 put vx or vo on tpin and are read with the
+loop frozen by ±0.45 V. Mode 01 puts vc on tpin. The pin's 20 pF and 1 MΩ then slow the loop to a
+period of about 14 µs, and it may be used only from 0 to +150 mV input. doc/test_procedure.rst gives
+the tester's sequence and its limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Reading
+     - Pass limit
+   * - Disabled
+     - supply current
+     - at most 1 µA
+   * - Offset screen, 256 periods at 0 V
+     - duty
+     - 50 ± 0.890 %
+   * - Idle frequency
+     - frequency
+     - 0.603 to 1.4925 MHz
+   * - Span, ±200 mV
+     - duty difference
+     - 50.5 to 93.5 pp
+   * - Thresholds, mode 10
+     - difference of the frozen readings
+     - 391.2 to 567.1 mV
+   * - Swing, mode 11
+     - difference of the frozen readings
+     - 786.1 to 1137.5 mV
+   * - Mode 01 at 0 V
+     - whole periods in 50 µs
+     - at least 2
+
+Plots
+-----
+
+.. image:: plots/transfer_inl.png
+
+.. image:: plots/idle_freq.png
+
+.. image:: plots/offset_histogram.png
+
+.. image:: plots/sine_spectrum.png
+
+.. image:: sdm_core_layout.png
