@@ -116,16 +116,15 @@ The corners are typical (tt, 3.3 V, 1.2 V, 27 °C), slow_cold (ss, wcs passives,
 −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 1.32 V, 85 °C). Minimum and maximum are over
 those three corners unless a row names fewer. Each figure names its run and its view:
 
-- *CI fbce9e1*: the whole ``.ci/run`` on a clean clone at commit fbce9e1. Rows of the whole
+- *CI 003de1b*: the whole ``.ci/run`` on a clean clone at commit 003de1b. Rows of the whole
   loop simulate the extracted core (sdm_core, capacitance only) with every other block as
   its schematic (view *extracted core*). Block benches simulate schematics (view *schematic*).
-  No circuit file has changed since that run.
-- *model*: the model bench (``signoff sim signoff/sdm.toml model``) at commit 7c8c6de, whose
-  block runs and transistor loop use the extracted core as well.
+- *CI 003de1b, model*: the model bench in the same run, whose block runs and transistor loop
+  use the extracted core as well. Its figures come from the model or from its block runs.
 - *records*: ``make records``, the model alone (doc/model_records.rst).
 - *procedure*: ``make procedure`` (doc/procedure_results.rst).
-- *bench runs*: single ``signoff sim`` runs of the span and overrange benches at commit 7c8c6de
-  with the working tree of this change, extracted core.
+- *bench runs*: single ``signoff sim`` runs of the span and overrange benches on the circuit
+  of commit 003de1b, extracted core.
 
 Electrical characteristics
 --------------------------
@@ -144,55 +143,55 @@ Electrical characteristics
      - 0.864 MHz
      - 1.037 MHz
      - 1.280 MHz
-     - CI fbce9e1, extracted core
+     - CI 003de1b, extracted core
    * - Idle frequency with mismatch
      - mean ∓ 3σ of 10 samples
      - 0.799 MHz
      -
      - 1.350 MHz
-     - CI fbce9e1, extracted core
+     - CI 003de1b, extracted core
    * - Duty at 0 V
      -
      -
      - 50.01 %
      -
-     - CI fbce9e1, extracted core
+     - CI 003de1b, extracted core
    * - Offset, \|mean\| + 3σ
      - 40 samples, typical
      -
      - 2.54 mV
      - 6 mV (limit)
-     - CI fbce9e1, extracted core
+     - CI 003de1b, extracted core
    * - Offset mean and σ
      - 40 samples, typical
      -
      - −0.13 mV, 0.81 mV
      -
-     - CI fbce9e1, extracted core
+     - CI 003de1b, extracted core
    * - Offset, \|mean\| + 3σ, extreme corners
      - 8 samples each
      -
      -
      - 2.60 mV
-     - CI fbce9e1, extracted core
+     - CI 003de1b, extracted core
    * - Duty span, −200 to +200 mV
      -
      - 65.7 pp
      - 68.5 pp
      - 72.0 pp
-     - CI fbce9e1, extracted core
+     - CI 003de1b, extracted core
    * - Slope at 0 V
      -
      - 0.165 %/mV
      - 0.175 %/mV
      - 0.180 %/mV
-     - model (block runs)
+     - CI 003de1b, model
    * - Duty INL, endpoint
      - 9 inputs, typical
      -
      - 0.087 % of span
      -
-     - CI fbce9e1, extracted core
+     - CI 003de1b, extracted core
    * - Duty INL, endpoint
      - 81 inputs, typical
      -
@@ -204,79 +203,79 @@ Electrical characteristics
      -
      - 0.135 pp
      -
-     - CI fbce9e1, extracted core
+     - CI 003de1b, extracted core
    * - First full period after en
      - 0 V input
      - 2.77 µs
      - 3.08 µs
      - 3.35 µs
-     - CI fbce9e1, extracted core
+     - CI 003de1b, extracted core
    * - Supply current, en high
      - avdd, dvdd and iref, typical
      -
      - 92.8 µA
      - 120 µA (limit)
-     - CI fbce9e1, extracted core
+     - CI 003de1b, extracted core
    * - Supply current, en low
      - avdd and dvdd
      - 0.13 µA
      - 0.17 µA
      - 0.32 µA
-     - CI fbce9e1, extracted core
+     - CI 003de1b, extracted core
    * - dout while en low
      -
      -
      - 0.28 mV
      - 0.72 mV
-     - CI fbce9e1, extracted core
+     - CI 003de1b, extracted core
    * - Loop delay, threshold crossing to turn of vc
      - mean, 0 V
      - 12.6 ns
      - 14.5 ns
      - 15.0 ns
-     - CI fbce9e1, extracted core
+     - CI 003de1b, extracted core
    * - Thresholds vx − vmid
      - frozen, no pin load
      - ±222 to ±232 mV
      - +241, −250 mV
      - ±258 to ±267 mV
-     - model (block runs)
+     - CI 003de1b, model
    * - Swing vo − vmid
      - frozen, no pin load
      - ±463 to ±477 mV
      - +503, −512 mV
      - ±541 to ±544 mV
-     - model (block runs)
+     - CI 003de1b, model
    * - vmid peak deviation at the edges
      - 0 V
      - 18.9 mV
      - 19.9 mV
      - 20.2 mV
-     - CI fbce9e1, extracted core
+     - CI 003de1b, extracted core
    * - Test mux leakage into vc
      - fast_hot, tpin at 0 V or avdd
      -
      -
      - 1.3 pA
-     - CI fbce9e1, schematic
+     - CI 003de1b, schematic
    * - Input-referred noise, 10 Hz to 2 kHz
      - estimate from .noise
      - 127 µV
      - 133 µV
      - 135 µV
-     - model (block runs)
+     - CI 003de1b, model
    * - Input-referred noise density at 1 kHz
      - estimate from .noise
      - 1.55 µV/√Hz
      - 1.62 µV/√Hz
      - 1.65 µV/√Hz
-     - model (block runs)
+     - CI 003de1b, model
    * - SNDR, −6 dBFS 1 kHz sine, 2 kHz band
      - 64 MHz timer over pairs
      - 47.4 dB
-     - 49.6 dB
+     - 49.5 dB
      -
-     - model
+     - CI 003de1b, model
 
 The input common-mode range was measured with the span bench at slow_cold and fast_hot, with
 the common mode moved from avdd/2 by −0.4, −0.25, −0.1, +0.1, +0.25 and +0.4 V (bench runs). From
@@ -299,7 +298,7 @@ The model runs each ramp of vc between the trip levels at the slope that OTA1's 
 with the loop delay after each trip and the currents of each swap phase. Its parameters come
 from block runs at the same corner (OTA1's DC currents in both phases, the capacitance on vc, the
 trip levels and delays from vc ramped at the model's own slopes, and the .noise density). The same
-bench runs the whole loop on transistors.
+bench runs the whole loop on transistors. The figures are from CI 003de1b.
 
 .. list-table::
    :header-rows: 1
@@ -366,9 +365,9 @@ Past about ±0.29 V (x = gA·vin/I_B = 1) OTA1's net current into C_int no longe
 loop stops with vo at one rail and dout static, high for a positive input and low for a negative
 one. The test modes use this at ±0.45 V to freeze the loop. When the input returns to 0 V after
 +0.45 V, vc has to come back from beyond the threshold, and the first full period of dout ends
-3.46 µs after the input's return at slow_cold, with the duty of the following periods at
-50.02 % (overrange bench, bench run). The row overrange_recovery holds this under 5 µs at every
-corner.
+3.46 µs after the input's return at slow_cold (2.76 µs at fast_hot, 3.12 µs at typical), with
+the duty of the following periods at 50.02 % (CI 003de1b, row overrange_recovery, extracted
+core).
 
 Test modes
 ----------

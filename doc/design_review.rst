@@ -226,9 +226,12 @@ Review of the first circuit
      - Every duty, frequency and offset figure is taken over whole pairs of
        periods (``whole_periods`` refuses an odd count). The capture logic and the
        tester procedure must count whole pairs, and the datasheet must say so.
-     - tests/test_dutycycle.py (``test_even_count_only``). The capture logic's
-       bench and the tester procedure are not built yet and stand in
-       signoff/pending (``capture_logic``, ``test_procedure``).
+     - tests/test_dutycycle.py (``test_even_count_only``). rtl/sdm_capture.sv
+       counts 2*pairs periods, so an odd count cannot be set, and the row
+       logic_bench compares it with the model's timer count on edges whose duty
+       alternates by 2 pp. The planted fault capture_odd_count (a window one
+       period short) fails that row. The tester procedure counts 256 periods
+       (doc/test_procedure.rst) and the datasheet says why.
 
 Review of the threshold driver
 ------------------------------
@@ -255,8 +258,11 @@ Review of the threshold driver
        R1 with vc ramped at each corner's slope I_B*(1 -+ x)/C_int, and defines
        t_d from that point. The tester's static mode 10 readings are not used to
        predict the frequency. Recorded in architecture_changes.rst.
-     - Row model_freq at every corner, with a period comparison at -+200 mV. The
-       model is not built yet (signoff/pending, ``model``).
+     - Row model_freq at every corner, and model_duty at -150, 0 and +150 mV. The
+       model bench takes each trip level and delay from vc ramped at the model's
+       own slopes at -200, 0 and +200 mV (model/blocks.py), and agrees with the
+       transistors within 0.6 % and 0.08 pp at the three corners
+       (doc/notes/model_trip_levels.rst).
    * - W2
      - minor
      - The changed plan claimed a loop gain above 2 from vo = vmid - 0.3 V on.

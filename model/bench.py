@@ -71,6 +71,9 @@ def main():
         corner = blocks.Corner()
         params, static, c_cap, in_band, density = parameters(corner)
         ratio, _ = blocks.rppd_noise_ratio(corner)
+        if not 0.8 < ratio < 1.25:
+            raise blocks.BlockError(f"rppd makes {ratio:.3g} times its thermal noise in .noise, so no noise "
+                                    "figure can be trusted")
         with open(os.path.join(corner.folder, "params.json"), "w") as handle:
             handle.write(params.to_json())
 

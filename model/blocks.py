@@ -244,8 +244,8 @@ def ramp_schedule(corner, slopes, start=1.5e-6, hold=0.3e-6):
 def trips(corner, c_vc, c_cap, vin_grid, up, down):
     """Trip levels and loop delays from vc ramped at the slopes that OTA1 gives, C_int taken out.
 
-    The ramp source carries OTA1's current less the charge of what stays on vc. The trip is vc
-    where vo crosses vmid, the delay runs from there to the zero crossing of OTA1's current.
+    The ramp source carries OTA1's current less the charge of what stays on vc, which is added
+    back before the trips are read (trip_tables).
     """
     slopes = []
     for vin in TRIP_INPUTS:

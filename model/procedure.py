@@ -59,12 +59,12 @@ def count(params, vin, rng, pairs=PAIRS):
 
 
 def perturbed(params, offset, slope, speed):
-    """A mismatch sample: input offset, gain of pair A against I_B, and frequency factor."""
+    """A mismatch sample: input-referred offset, gain of pair A against I_B, and frequency factor."""
     sample = copy.deepcopy(params)
     middle = (params.i_up + params.i_down) / 2
     sample.i_up = middle + (params.i_up - middle) * slope
     sample.i_down = middle + (params.i_down - middle) * slope
-    sample.vin = params.vin + offset
+    sample.vin = params.vin - offset
     sample.c_int = params.c_int / speed
     return sample
 
@@ -188,7 +188,8 @@ def main(argv):
     lines = ["Test procedure on model and transistor samples", "=" * 46, "",
              "This file is written by ``make procedure`` (model/procedure.py) from the model's",
              f"parameters at {', '.join(p.corner for p in corners)} and from the mismatch samples of the signoff",
-             f"run in ``{os.path.basename(os.path.normpath(argv[1]))}``.", "",
+             f"run in ``{os.path.relpath(argv[1], netlist.ROOT) if argv[1].startswith(netlist.ROOT) else argv[1]}``.",
+             "",
              "Guard band", "----------", "",
              f"The smallest slope of duty against input over the corners is {slope_min:.4f} %/mV, so 6 mV",
              f"is {OFFSET_LIMIT * 1e3 * slope_min:.3f} pp of duty. The count of 256 periods at 64 MHz, repeated",

@@ -201,3 +201,30 @@ def test_bench_outside_signoff_fails():
     result = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, env=environ,
                             capture_output=True, text=True)
     assert result.returncode != 0 and "not set" in result.stderr
+
+
+# procedure helpers
+
+def test_true_offset_of_a_shifted_part():
+    from model import procedure
+    shifted = procedure.perturbed(ideal(), 3e-3, 1.0, 1.0)
+    assert procedure.true_offset(shifted) * 1e3 == pytest.approx(3.0, abs=1e-6)
+    assert procedure.true_offset(procedure.perturbed(ideal(), -2e-3, 1.0, 1.0)) * 1e3 == pytest.approx(-2.0, abs=1e-6)
+
+
+def test_perturbed_slope_and_speed():
+    from model import procedure
+    base_duty, base_freq = loop.duty_and_frequency(ideal(), 0.1)
+    duty, freq = loop.duty_and_frequency(procedure.perturbed(ideal(), 0.0, 2.0, 1.0), 0.1)
+    assert duty - 0.5 == pytest.approx(2 * (base_duty - 0.5), rel=1e-9)
+    _, fast = loop.duty_and_frequency(procedure.perturbed(ideal(), 0.0, 1.0, 1.1), 0.0)
+    assert fast == pytest.approx(1.1 * loop.duty_and_frequency(ideal(), 0.0)[1], rel=1e-9)
+
+
+def test_tester_count_reads_the_duty():
+    from model import procedure
+    rng = np.random.default_rng(5)
+    duty, freq = procedure.count(ideal(), 0.1, rng, pairs=32)
+    expected_duty, expected_freq = loop.duty_and_frequency(ideal(), 0.1)
+    assert duty == pytest.approx(expected_duty, abs=2 / (64 * 64))
+    assert freq == pytest.approx(expected_freq, rel=1e-3)

@@ -103,21 +103,97 @@ signoff runs a command bench only when it reads a netlist, so its two rows stand
 signoff/pending with a `tool:` reason, and tests/test_core_layout.py holds the same
 figures in CI.
 
+## Error model
+
+model/ holds a Python model of the loop. Each ramp of vc runs from one turn to the next trip
+level at the slope that OTA1's current gives, I(vin, phase)/C. At the trip, vo crosses vmid,
+dout switches and the swap phase toggles, and vc runs on at the same slope for the loop delay
+before OTA1's current turns (model/loop.py). With ideal parameters it gives exactly
+f = I_B/(4·C·I3·R1) and D = 1/2 + gA·vin/(2·I_B), which tests/test_model.py checks.
+
+The parameters come from block runs at the corner that signoff sets (model/blocks.py). The decks
+include signoff's header and netlist and the top level opened at the loop nets
+(model/netlist.py), so C_int, R1 and every block come from the same files as the transistor
+runs. They are:
+
+| Run | Gives |
+|---|---|
+| DC sweep of OTA1, vo held high and low, each swap phase | the current into vc against the input, 91 points from −450 to +450 mV |
+| AC at vc, with and without C_int | the capacitance on vc and the part of it that is not C_int |
+| vc ramped at the model's own slopes for −200, 0 and +200 mV, C_int taken out | trip levels and loop delays against slope, static thresholds and swing |
+| .noise of OTA1 into a held vc | input-referred noise density, and the in-band noise in 2 kHz |
+| .noise of a lone rppd | a check that the kit's resistor makes 4kTR in .noise |
+
+The trip levels are taken against the mean of vmid, and the turn is the corner of the two
+straight ramps that OTA1's charge gives vc through the edge (doc/notes/model_trip_levels.rst).
+The model bench (`python3 -m model.bench`, bench `model`) also runs the whole loop on
+transistors at 0, +150 and −150 mV and prints `freq_err_pct`, `duty_err_pp` and the stretch
+figure `sndr_db`. The SNDR comes from a −6 dBFS 1 kHz sine over 64 ms, counted by the model's
+own 64 MHz timer (model/timer.py) over every pair of periods, with the input noise of the
+.noise estimate added. The noise is an estimate. .noise sees OTA1 with its phase held, so the
+flicker of its swapped mirrors counts unchopped.
+
+Long records use the model and are make targets outside CI: `make records` writes
+doc/model_records.rst (transfer curve and INL at 81 inputs, the sine's SNDR, the idle frequency
+over supply and temperature), `make procedure` writes the tester's limits and
+doc/procedure_results.rst, and `make datasheet` draws the plots in doc/plots/.
+
+## Capture logic
+
+rtl/sdm_capture.sv is the microcontroller's side: it synchronises dout into a 64 MHz clock and
+counts the high time and the period over 2·pairs periods, so a window always holds whole pairs.
+
+| Port | Width | Direction | Description |
+|---|---|---|---|
+| clk | 1 | input | 64 MHz |
+| rst_n | 1 | input | asynchronous reset, low active |
+| en | 1 | input | counting enabled; low closes the window and clears valid |
+| dout | 1 | input | the modulator's output, asynchronous |
+| pairs | 8 | input | pairs of periods a window, latched at each window's start; 0 stops counting |
+| high_count | 24 | output | clock cycles with dout high in the last window |
+| period_count | 24 | output | clock cycles in the last window |
+| valid | 1 | output | one-cycle strobe when both counts are updated |
+
+benches/logic.py writes dout edges from the model (−200, −150, 0, +150 and +200 mV DC and a
+1 kHz sine, with the duty alternating by 2 pp from period to period) and runs
+rtl/sdm_capture_tb.sv in Icarus on each, at pairs 1, 2 and 8 and at differing clock phases. The
+testbench compares every window with the model's timer count and prints `failures`.
+rtl/sdm_capture_reset_tb.sv checks every output for X or Z from the first reset on and prints
+`unknown_outputs`. flow/run.py runs the stock OpenROAD flow at `$FLOW_HOME` for ihp-sg13g2 at
+64 MHz with the slow and fast Liberty, then times the routed block at each corner alone with a
+5 % derate and the extracted parasitics, and prints `violations`, `setup_slack_ns` and
+`hold_slack_ns`.
+
+## Test procedure and datasheet
+
+doc/test_procedure.rst gives the tester's sequence: the disabled current, the offset screen
+from dout's duty at zero input over 256 periods, the span at ±200 mV, the thresholds and swing
+on tpin with the loop frozen by ±0.45 V, and mode 01 at 0 V. Its limits come from the model
+(model/procedure_limits.json, written by `make procedure`). The bench `procedure` runs the whole
+sequence on transistors in one transient at each corner and prints every reading with its
+limits, and the row procedure_steps holds the number of failed steps at 0.
+doc/procedure_results.rst reports the procedure on 500 model samples spread as the mismatch runs
+show, on 500 with four times the offset sigma, and on the 40 transistor samples of the offset
+row.
+
+doc/datasheet.rst gives the pins, operating conditions and electrical characteristics, each with
+its run and its view, and the plots.
+
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone at commit bec5585, which
-ran `signoff run` on signoff/core.toml and signoff/sdm.toml. Both ended SIGNOFF OPEN,
-every failing item being on the pending list. The commits after it moved the layout
-scripts' shared code into layout/rows.py, with the drawn geometry unchanged (an XOR
-of every layer of the three cells before and after was empty), and changed comments
-and documents. The whole-loop rows simulate the
-extracted sdm_core (capacitance only, from build/layout/sdm_core.gds) with every other
-block as its schematic. signoff's own table calls these rows "met on the schematic",
-because a configuration of kind models judges rows on its cells' netlists. The block
-rows (otaint, outbuf, lvlup, phase) simulate schematics only. The worst value over the
-corners that the row names is given, with the corner where it occurs. Corners are
-typical (tt, 3.3 V, 1.2 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, 1.08 V,
-−40 °C) and fast_hot (ff, bcs passives, 3.6 V, 1.32 V, 85 °C).
+Every figure below comes from `.ci/run` on a clean clone at commit 003de1b, which
+ran `signoff run` on signoff/core.toml and signoff/sdm.toml. signoff/sdm.toml ended
+SIGNOFF PASS, with its 30 rows met and its three planted faults caught.
+signoff/core.toml ended SIGNOFF OPEN, because the two rows of our own rule script
+stand in signoff/pending with a `tool:` reason (see Layout). The whole-loop rows and
+the model bench simulate the extracted sdm_core (capacitance only, from
+build/layout/sdm_core.gds) with every other block as its schematic. signoff's own
+table calls these rows "met on the schematic", because a configuration of kind models
+judges rows on its cells' netlists. The block rows (otaint, outbuf, lvlup, phase)
+simulate schematics only. The worst value over the corners that the row names is
+given, with the corner where it occurs. Corners are typical (tt, 3.3 V, 1.2 V, 27 °C),
+slow_cold (ss, wcs passives, 3.0 V, 1.08 V, −40 °C) and fast_hot (ff, bcs passives,
+3.6 V, 1.32 V, 85 °C).
 
 | Row | Bench | Limit | Result | At | View |
 |---|---|---|---|---|---|
@@ -129,10 +205,14 @@ typical (tt, 3.3 V, 1.2 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, 1.08 V,
 | supply_current | supply | ≤ 120 µA | 92.8 µA | typical | extracted core |
 | modulation | sine | ≤ 1 pp | 0.135 pp | typical | extracted core |
 | duty_span | span | 50 to 94 pp | 65.7 to 72.0 pp | slow_cold, fast_hot | extracted core |
-| model_freq, model_duty | model | 5 %, 1 pp | not built (pending) | | |
-| model_sndr (stretch) | model | ≥ 45 dB | not built | | |
-| logic_bench, logic_reset | logic | 0 | not built (pending) | | |
-| flow_violations, setup_slack, hold_slack | flow | 0, ≥ 0 ns | not built (pending) | | |
+| model_freq | model | ≤ 5 % | 0.44 %, 0.48 %, 0.60 % | typical, slow_cold, fast_hot | model against extracted core |
+| model_duty | model | ≤ 1 pp | 0.045, 0.071, 0.077 pp | typical, slow_cold, fast_hot | model against extracted core |
+| model_sndr (stretch) | model | ≥ 45 dB | 49.5 dB | typical | model |
+| logic_bench | logic | 0 | 0 failures over 1387 windows in 20 cases | | RTL in Icarus |
+| logic_reset | logic | 0 | 0 unknown outputs | | RTL in Icarus |
+| flow_violations | flow | 0 | 0 | | routed, 681 cells |
+| setup_slack | flow | ≥ 0 ns | 2.79 ns | slow Liberty, 5 % derate | routed |
+| hold_slack | flow | ≥ 0 ns | 0.109 ns | fast Liberty, 5 % derate | routed |
 
 The drawn core, from the same run:
 
@@ -161,11 +241,18 @@ The project's own rows hold the design-review cases:
 | phase_toggles | phase | 8 | 8 | every corner |
 | mux_read_error | muxread | ≤ 20 mV | 9.2 mV | slow_cold |
 | mode01_running | mode01 | ≥ 2 periods | 7 | typical, slow_cold |
+| procedure_steps | procedure | 0 failed steps | 0 | every corner |
+| overrange_recovery | overrange | ≤ 5 µs | 3.46 µs | slow_cold |
 
-Both planted faults were caught in the same run: one swap switch of OTA1 on the wrong
-phase (tests/faults/ota1_swap_phase.patch) moved ota1_pair_offset to 190 to 271 mV,
-and OTA1's degeneration resistor wired to the wrong source in the layout script
-(tests/faults/rdeg_wrong_source.patch) failed LVS of sdm_core.
+All four planted faults were caught in the same run. One swap switch of OTA1 on the
+wrong phase (tests/faults/ota1_swap_phase.patch) moved ota1_pair_offset to 190 to
+271 mV. OTA1's degeneration resistor wired to the wrong source in the layout script
+(tests/faults/rdeg_wrong_source.patch) failed LVS of sdm_core. R1 drawn at half its
+length (tests/faults/r1_half_length.patch) took the idle frequency to 1.62 to
+2.41 MHz, and the model follows it, because it reads R1 from the same netlist (a
+single model run at typical gave 1.98 MHz against 1.95 MHz on transistors). A capture
+window closed one rise early (tests/faults/capture_odd_count.patch) gave 2398
+failures in the logic bench.
 
 Other figures from the same run: duty at zero input 50.01 % (typical), idle loop delay
 12.6 to 15.0 ns on average, vmid's peak deviation 18.9 to 20.2 mV, bias settling
@@ -195,20 +282,23 @@ stops, while −80 mV still runs (doc/notes/mode01_stall.rst).
 
 ### CI time
 
-At commit bec5585 the whole `.ci/run` took about 20 minutes on 8 cores: `make test`
-took 1185 s, of which the sign-off of signoff/sdm.toml took 1143 s and that of
-signoff/core.toml about 40 s (DRC 6 s, LVS 1 s, the core bench 28 s). The offset
-bench's 40 samples on the extracted core are the largest part, with 16 more samples
-at slow_cold and fast_hot and 20 idle samples for the mismatch rows.
+At commit 003de1b the whole `.ci/run` took 1684 s (28 minutes) on 8 cores. The
+sign-off of signoff/sdm.toml took most of it: its rows 1507 s and its faults 136 s,
+and that of signoff/core.toml about 40 s. The offset bench's 40 samples on the
+extracted core are the largest part, with 16 more samples at slow_cold and fast_hot
+and 20 idle samples for the mismatch rows. The procedure bench (108.5 µs of the whole
+loop, about 7 minutes a corner) and the model bench (block runs and 30.5 µs of the
+whole loop, about 5 minutes a corner) are the longest single runs.
 
 The open items are listed in signoff/pending and printed by `make test` before the
-run, so the verdict of a clean run is SIGNOFF OPEN until they are built.
+run. Only the two `tool:` rows of signoff/core.toml stand there now.
 
 ## Running it
 
 The project needs the `signoff` command (installed on the team's machines), ngspice,
 KLayout, Magic and netgen with the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with
-numpy, pytest, gdstk and the klayout module (requirements.txt). Only a
+numpy, pytest, gdstk, matplotlib and the klayout module (requirements.txt), and for the
+capture logic Icarus Verilog, Yosys and the OpenROAD flow scripts at `$FLOW_HOME`. Only a
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list (`signoff/pending`), which is printed first.
 
@@ -222,7 +312,11 @@ On a fresh machine two commands do everything:
 signoff/ (core.toml and sdm.toml). While designing, `make sim BENCH=span
 CORNER=slow_cold` runs one bench at one corner, `make layout` rebuilds the GDS,
 `make layout-png` redraws doc/sdm_core_layout.png, and `make crossings` reruns the
-crossings.
+crossings. `make records`, `make procedure` and `make datasheet` run the model's long records,
+the tester's limits and the datasheet's plots. The first two run the model bench at the three
+corners and over supply and temperature (about 20 minutes on 8 cores), and `make procedure`
+and `make datasheet` read the mismatch samples of a whole signoff run from
+`SIGNOFF_RUN` (build/signoff/sdm by default, which `make test` writes).
 
 ## Layout of the repository
 
@@ -234,5 +328,8 @@ crossings.
 | layout/ | gdstk scripts of the drawn core, the shared row module, our LU.b and wide-metal script, the PNG renderer |
 | signoff/ | locked limits (copied unchanged), the modulator's and the core's configurations, pending list |
 | crossings/ | configuration and runner of the crossings target |
-| tests/ | measurement and rule-script tests, hand-written inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, changes to the plan, crossings report (generated), design notes, layout picture |
+| model/ | the error model, its block runs, the model bench, the timer count, long records, procedure limits and plots |
+| rtl/ | capture logic and its two Icarus testbenches |
+| flow/ | OpenROAD flow configuration, constraints and the flow script |
+| tests/ | measurement, model, timer, logic and rule-script tests, hand-written inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | datasheet and its plots, test procedure, design review, changes to the plan, generated reports (crossings, model records, procedure results), design notes, layout picture |
