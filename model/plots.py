@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import netlist  # noqa: E402
+from .spectrum import power_spectrum  # noqa: E402
 
 sys.path.insert(0, os.path.join(netlist.ROOT, "benches"))
 import dutycycle as dc  # noqa: E402
@@ -55,15 +56,11 @@ def idle(records):
     save(figure, "idle_freq.png")
 
 
-def spectrum(records):
+def sine(records):
     samples = np.array(records["sine"])
     rate = records["rate"]
-    n = len(samples)
-    k = np.arange(n)
-    window = 0.35875 - 0.48829 * np.cos(2 * np.pi * k / n) + 0.14128 * np.cos(4 * np.pi * k / n) \
-        - 0.01168 * np.cos(6 * np.pi * k / n)
-    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
-    frequency = np.arange(len(power)) * rate / n
+    power = power_spectrum(samples)
+    frequency = np.arange(len(power)) * rate / len(samples)
     figure, axis = plt.subplots(figsize=(6, 3.5))
     axis.semilogx(frequency[1:], 10 * np.log10(power[1:] / power.max()))
     axis.axvline(2e3, color="0.5", linestyle="--")
@@ -106,7 +103,7 @@ def main(argv):
             records = json.load(handle)
         transfer(records)
         idle(records)
-        spectrum(records)
+        sine(records)
         offsets(argv[2])
     except (OSError, KeyError, ValueError, dc.WaveformError) as error:
         print(f"plots: {error}", file=sys.stderr)

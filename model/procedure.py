@@ -69,11 +69,16 @@ def perturbed(params, offset, slope, speed):
     return sample
 
 
-def true_offset(params):
+def slope(params):
+    """Duty per volt of input at zero input."""
     low, _ = loop.duty_and_frequency(params, -0.01)
     high, _ = loop.duty_and_frequency(params, 0.01)
+    return (high - low) / 0.02
+
+
+def true_offset(params):
     zero, _ = loop.duty_and_frequency(params, 0.0)
-    return (zero - 0.5) / ((high - low) / 0.02)
+    return (zero - 0.5) / slope(params)
 
 
 def readings(params, rng):
@@ -111,8 +116,7 @@ def main(argv):
         typical = next((p for p in corners if p.corner == "typical"), corners[0])
         repeat = np.array([readings(typical, rng)["duty_zero_pct"] for _ in range(40)])
         guard_pp = 3 * repeat.std(ddof=1)
-        slope_min = min((loop.duty_and_frequency(p, 0.01)[0] - loop.duty_and_frequency(p, -0.01)[0]) / 0.02
-                        for p in corners) * 100 * 1e-3
+        slope_min = min(slope(p) for p in corners) * 100 * 1e-3
         duty_bound = OFFSET_LIMIT * 1e3 * slope_min - guard_pp
 
         # frozen levels: the corners' static levels through the pin divider, widened by 3 sigma

@@ -25,13 +25,19 @@ def reconstruct(starts, highs, periods, rate_ps):
     return np.diff(values) / rate_ps
 
 
-def sndr_of(samples, rate, tone, band=BAND):
-    """SNDR in dB of a coherent tone in a band, four-term Blackman-Harris window."""
+def power_spectrum(samples):
+    """Power in each FFT bin after a four-term Blackman-Harris window."""
     n = len(samples)
-    window = np.blackman(n) if n < 8 else (
-        0.35875 - 0.48829 * np.cos(2 * np.pi * np.arange(n) / n)
-        + 0.14128 * np.cos(4 * np.pi * np.arange(n) / n) - 0.01168 * np.cos(6 * np.pi * np.arange(n) / n))
-    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    k = np.arange(n)
+    window = (0.35875 - 0.48829 * np.cos(2 * np.pi * k / n) + 0.14128 * np.cos(4 * np.pi * k / n)
+              - 0.01168 * np.cos(6 * np.pi * k / n))
+    return np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+
+
+def sndr_of(samples, rate, tone, band=BAND):
+    """SNDR in dB of a coherent tone in a band."""
+    n = len(samples)
+    power = power_spectrum(samples)
     resolution = rate / n
     tone_bin = int(round(tone / resolution))
     if abs(tone_bin * resolution - tone) > 1e-6 * tone:
