@@ -103,6 +103,58 @@ def whole_periods(time, value, level, start, stop, count=None):
     return Periods(starts, highs, lengths)
 
 
+def alternation(periods):
+    """Mean duty difference between the first and the second period of each pair, as a positive share.
+
+    The swapped mirrors make single periods read (1 + x -+ e)/2, so this is e.
+    """
+    if periods.count < 2 or periods.count % 2:
+        raise WaveformError(f"alternation needs whole pairs of periods, got {periods.count}")
+    duties = periods.highs / periods.lengths
+    return abs(float(np.mean(duties[0::2] - duties[1::2])))
+
+
+def steady_duty(periods, time, vc):
+    """Duty of whole periods with the integrator's own change over the window taken out.
+
+    vc rises at s_up while dout is low and falls at s_down while it is high, so over a window of
+    length T the duty is s_up/(s_up + s_down) - dvc/((s_up + s_down)*T), where dvc is vc at the
+    window's last rise less vc at its first. A step of the dither's thresholds between the two
+    rises moves dvc, and this takes it out: the result is the duty that a long window reads.
+    The slopes are the mean over the middle half of each high and low part.
+    """
+    if periods.count < 2:
+        raise WaveformError("the window holds no whole pair of periods")
+    ends = periods.starts + periods.lengths
+    up, down = [], []
+    for start, high, length in zip(periods.starts, periods.highs, periods.lengths):
+        for begin, width, store in ((start, high, down), (start + high, length - high, up)):
+            a, b = begin + width / 4, begin + 3 * width / 4
+            inside = (time >= a) & (time <= b)
+            if inside.sum() < 3:
+                raise WaveformError(f"too few samples of vc in the period from {start:.6g} s")
+            store.append(np.polyfit(time[inside], vc[inside], 1)[0])
+    rising, falling = float(np.mean(up)), -float(np.mean(down))
+    if rising <= 0 or falling <= 0:
+        raise WaveformError(f"vc does not ramp up while dout is low and down while it is high "
+                            f"({rising:.4g} and {-falling:.4g} V/s)")
+    change = float(np.interp(ends[-1], time, vc) - np.interp(periods.starts[0], time, vc))
+    return periods.duty + change / ((rising + falling) * periods.lengths.sum())
+
+
+def hysteresis(periods, time, vx):
+    """Threshold gap of each period: vx at the middle of its low part less vx at the middle of its high part.
+
+    vx sits at the lower threshold while dout is high and at the upper one while it is low. The
+    dither changes its code only at rises, so both halves of a period show the same code.
+    """
+    if periods.count < 1:
+        raise WaveformError("no whole period to read the thresholds in")
+    high_middle = periods.starts + periods.highs / 2
+    low_middle = periods.starts + (periods.highs + periods.lengths) / 2
+    return np.interp(low_middle, time, vx) - np.interp(high_middle, time, vx)
+
+
 def turn_delays(time, vc, vx, start, stop):
     """Delay from each crossing of vc through vx to the turn of vc that follows it.
 

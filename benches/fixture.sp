@@ -6,9 +6,17 @@
 * step at 1 ns or less: with longer steps the Newton iteration fails where the
 * Schmitt loop regenerates slowly (timestep too small).
 .option rshunt=1e12
-.param t_ramp=0.1u cm_shift=0
+.param t_ramp=0.1u cm_shift=0 ripple=0 f_ripple=100k t_ripple=0
 
+* avdd ripple in series, for a deck that sets its amplitude after including this
+* file (the last .param wins). Without it the netlist stays as it was, so the
+* solver's steps and every other bench's figures do not move.
+.if (ripple == 0)
 Vavdd avdd 0 pwl(0 0 {t_ramp} {vdd})
+.else
+Vavdd avdd avdd_ripple pwl(0 0 {t_ramp} {vdd})
+Vripple avdd_ripple 0 sin(0 {ripple} {f_ripple} {t_ripple})
+.endif
 Vdvdd dvdd 0 pwl(0 0 {t_ramp} {dvdd})
 
 * reference: 5 uA from avdd with 100 MOhm of output resistance, and a clamp that

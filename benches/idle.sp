@@ -3,6 +3,9 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param t_en=0.5u t_start=4u t_stop=11u tsel1=0 tsel0=0
 .include $ROOT/benches/harness.sp
+* The dither starts from its reset state at every enable, so the four periods counted
+* here meet the same codes in every run. Their frequency is that of those codes, within
+* 2.5 % of the mean over the whole cycle.
 Vip vip cm 0
 Vin vin cm 0
 

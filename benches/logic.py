@@ -19,6 +19,12 @@ RESET_BENCH = ROOT / "rtl" / "sdm_capture_reset_tb.sv"
 LOOP_DELAY = 15e-9
 # a mismatch sample's swapped mirrors, so single periods alternate by about 2 pp
 ALTERNATION = 0.02
+# Five times that (10 pp at zero input) at +-200 mV, where the ratio over a pair and the mean of
+# the odd and even ratios differ by 0.16 pp
+LARGE_ALTERNATION = 0.1
+# dout stuck after 40 periods for 30 us, about twice the capture's stall limit
+STUCK_AFTER = 40
+STUCK_TIME = 30e-6
 PERIOD_PS = 15625
 JOBS = 2
 TIMEOUT = 300
@@ -36,6 +42,12 @@ class Case:
     pairs: int
     first_edge_ps: int = 0
     on_clock: str = ""
+    alternation: float = ALTERNATION
+    stuck: str = ""
+
+    @property
+    def stalls(self):
+        return 1 if self.stuck else 0
 
 
 def sine(t):
@@ -49,6 +61,11 @@ def cases():
     for name, vin, t_stop in inputs:
         for pairs in (1, 2, 8):
             found.append(Case(f"{name}_p{pairs}", vin, t_stop, pairs))
+    for vin, pairs in ((0.2, 1), (0.2, 8), (-0.2, 2)):
+        found.append(Case(f"dc_{round(vin * 1e3):+d}mV_alternating_p{pairs}", vin, 200e-6, pairs,
+                          alternation=LARGE_ALTERNATION))
+    for level, pairs in (("high", 1), ("high", 8), ("low", 2), ("low", 8)):
+        found.append(Case(f"dc_+150mV_stuck_{level}_p{pairs}", 0.15, 200e-6, pairs, stuck=level))
 
     # clock phases spread over the period, away from the reset pulse
     for index, case in enumerate(found):
@@ -69,20 +86,38 @@ def aligned_phase(edges, which):
     return phase if phase >= 4 else phase + PERIOD_PS
 
 
-def prepare(case, params, work):
+def stuck(edges, level):
+    """The same edges with dout held high from rise STUCK_AFTER, or low from the fall after it."""
+    rises, falls = edges.rises.copy(), edges.falls.copy()
+    if len(falls) <= STUCK_AFTER + 1:
+        raise BenchError(f"too few periods to stick dout after {STUCK_AFTER}")
+    rises[STUCK_AFTER + 1:] += STUCK_TIME
+    falls[STUCK_AFTER + (level == "low"):] += STUCK_TIME
+    return loop.Edges(rises, falls)
+
+
+def prepare(case, work):
+    params = loop.Parameters.ideal(delay=LOOP_DELAY, alternation=case.alternation)
     edges = loop.dout_edges(params, case.vin, case.t_stop)
+    if case.stuck:
+        edges = stuck(edges, case.stuck)
     if case.on_clock:
         case.first_edge_ps = aligned_phase(edges, case.on_clock)
     first_edge = case.first_edge_ps * 1e-12
     results = timer.counts(edges.rises, edges.falls, case.pairs, first_edge=first_edge)
     if not results:
         raise BenchError(f"{case.name}: the model closes no window in {case.t_stop * 1e6:g} us")
+    if case.stuck:
+        before = timer.counts(edges.rises[:STUCK_AFTER + 1], edges.falls[:STUCK_AFTER + 1], case.pairs,
+                              first_edge=first_edge)
+        if len(results) <= len(before):
+            raise BenchError(f"{case.name}: the model closes no window after dout restarts")
     edge_file = work / f"{case.name}.edges"
     expected_file = work / f"{case.name}.expected"
     timer.write_edges(edge_file, edges.rises, edges.falls, first_edge=first_edge)
     timer.write_counts(expected_file, results)
     return [f"+edges={edge_file}", f"+expected={expected_file}",
-            f"+first_edge_ps={case.first_edge_ps}", f"+pairs={case.pairs}"]
+            f"+first_edge_ps={case.first_edge_ps}", f"+pairs={case.pairs}", f"+stalls={case.stalls}"]
 
 
 def parse(text, names):
@@ -139,8 +174,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     programs = build(work)
 
-    params = loop.Parameters.ideal(delay=LOOP_DELAY, alternation=ALTERNATION)
-    runs = [(case, prepare(case, params, work)) for case in cases()]
+    runs = [(case, prepare(case, work)) for case in cases()]
 
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         reset = pool.submit(simulate, programs[RESET_BENCH], [], work / "reset.log",

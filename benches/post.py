@@ -8,7 +8,11 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import dutycycle as dc  # noqa: E402
+from model import loop  # noqa: E402
+
+INL_INPUTS = [-0.2 + 0.05 * k for k in range(9)]
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -65,6 +69,13 @@ def idle(folder, values):
     spike = dc.peak_deviation(wave["time"], wave["v(xdut.vmid)"], periods.starts[0], end)
     dc.figure("vmid_peak_mv", spike * 1e3)
 
+    # the dither's steps of the thresholds, over every whole period after t_start
+    every = dc.whole_periods(wave["time"], wave["v(dout)"], level, t_start, t_stop)
+    gap = dc.hysteresis(every, wave["time"], wave["v(xdut.vx)"])
+    dc.figure("hysteresis_mv", float(np.mean(gap)) * 1e3)
+    dc.figure("dither_step_mv", float(np.max(np.abs(np.diff(gap)))) * 1e3)
+    dc.figure("dither_spread_pct", float(np.ptp(gap) / np.mean(gap)) * 100)
+
 
 def startup(folder, values):
     t_en, dvdd = need(values, "t_en", "dvdd")
@@ -108,11 +119,18 @@ def duty_between(wave, level, start, stop):
     return dc.whole_periods(wave["time"], wave["v(dout)"], level, start, stop)
 
 
+def steady_between(wave, level, start, stop):
+    """Duty of the whole periods between start and stop, less the dither's charge term (dc.steady_duty)."""
+    if "v(xdut.vc)" not in wave:
+        raise dc.WaveformError("wave.txt has no v(xdut.vc)")
+    return dc.steady_duty(duty_between(wave, level, start, stop), wave["time"], wave["v(xdut.vc)"])
+
+
 def span(folder, values):
     t_start, t_step, t_settle, t_stop, dvdd = need(values, "t_start", "t_step", "t_settle", "t_stop", "dvdd")
     wave, level = load(folder, dvdd)
-    low = duty_between(wave, level, t_start, t_step).duty
-    high = duty_between(wave, level, t_step + t_settle, t_stop).duty
+    low = steady_between(wave, level, t_start, t_step)
+    high = steady_between(wave, level, t_step + t_settle, t_stop)
     dc.figure("duty_neg_pct", low * 100)
     dc.figure("duty_pos_pct", high * 100)
     dc.figure("span_pp", (high - low) * 100)
@@ -125,7 +143,7 @@ def inl(folder, values):
     inputs, duties = [], []
     for index in range(int(levels)):
         begin = t_first + index * t_level
-        duties.append(duty_between(wave, level, begin + t_settle, begin + t_level).duty)
+        duties.append(steady_between(wave, level, begin + t_settle, begin + t_level))
         inputs.append(v_first + index * v_step)
     error, width = dc.endpoint_inl(inputs, duties)
     for value, duty in zip(inputs, duties):
@@ -138,14 +156,64 @@ def offset(folder, values):
     t_start, t_step, t_settle, t_stop, v_step, dvdd = need(
         values, "t_start", "t_step", "t_settle", "t_stop", "v_step", "dvdd")
     wave, level = load(folder, dvdd)
-    zero = duty_between(wave, level, t_start, t_step).duty
-    stepped = duty_between(wave, level, t_step + t_settle, t_stop).duty
+    zero = steady_between(wave, level, t_start, t_step)
+    stepped = steady_between(wave, level, t_step + t_settle, t_stop)
     slope = (stepped - zero) / v_step
     if slope <= 0:
         raise dc.WaveformError(f"duty falls with input (slope {slope:.4g} per volt)")
     dc.figure("duty_zero_pct", zero * 100)
     dc.figure("slope_pct_per_mv", slope * 100 / 1e3)
     dc.figure("offset_mv", (zero - 0.5) / slope * 1e3)
+
+    # The sample's mirror alternation, and the INL that it gives each way of counting. Whether it
+    # acts on the input's current or on the fed-back one is not known from one input, so the worse
+    # of the two forms is taken.
+    alternation = dc.alternation(duty_between(wave, level, t_start, t_step))
+    dc.figure("alternation_pp", alternation * 100)
+    pair_count, odd_even = 0.0, 0.0
+    for form in ("offset", "gain"):
+        pooled, separate = loop.transfer_with_alternation(slope, alternation, INL_INPUTS, form)
+        pair_count = max(pair_count, dc.endpoint_inl(INL_INPUTS, pooled)[0] * 100)
+        odd_even = max(odd_even, dc.endpoint_inl(INL_INPUTS, separate)[0] * 100)
+    dc.figure("inl_pair_count_pct", pair_count)
+    dc.figure("inl_odd_even_pct", odd_even)
+
+
+def ripple(folder, values):
+    t_start, t_step, t_settle, t_stop, v_step, f_ripple, dvdd = need(
+        values, "t_start", "t_step", "t_settle", "t_stop", "v_step", "f_ripple", "dvdd")
+    wave, level = load(folder, dvdd)
+    stepped = duty_between(wave, level, t_start, t_step).duty
+    periods = duty_between(wave, level, t_step + t_settle, t_stop)
+
+    # back-to-back pairs, as the capture logic counts them
+    starts = periods.starts[::2]
+    lengths = periods.lengths.reshape(-1, 2).sum(axis=1)
+    duties = periods.highs.reshape(-1, 2).sum(axis=1) / lengths
+
+    # The mean is the constant of a fit of a constant and a sine at the ripple frequency
+    # to the pairs. That is the mean over whole ripple cycles, without the error of a
+    # window of pairs that cannot end exactly on a cycle.
+    cycles = (starts[-1] + lengths[-1] - starts[0]) * f_ripple
+    if cycles < 1:
+        raise dc.WaveformError(f"the pairs from {starts[0]:.4g} s span less than one ripple cycle")
+    phase = 2 * np.pi * f_ripple * (starts + lengths / 2)
+    basis = np.column_stack([np.ones_like(phase), np.sin(phase), np.cos(phase)])
+    weight = np.sqrt(lengths / lengths.mean())
+    fit = np.linalg.lstsq(basis * weight[:, None], duties * weight, rcond=None)[0]
+    mean = float(fit[0])
+
+    # The zero-input reference of the slope is the ripple's own mean, which the ripple
+    # leaves in place, so the part's offset stays out of the slope.
+    slope = (stepped - mean) / v_step
+    if slope <= 0:
+        raise dc.WaveformError(f"duty falls with input (slope {slope:.4g} per volt)")
+    errors = (duties - 0.5) / slope
+    dc.figure("pairs", len(duties))
+    dc.figure("cycles", cycles)
+    dc.figure("slope_pct_per_mv", slope * 100 / 1e3)
+    dc.figure("mean_mv", (mean - 0.5) / slope * 1e3)
+    dc.figure("peak_mv", float(np.max(np.abs(errors))) * 1e3)
 
 
 def sine(folder, values):
@@ -198,6 +266,69 @@ def muxread(folder, values):
     readings = dc.log_figures(os.path.join(folder, "run.log"), READINGS)
     error, _ = dc.worst_deviation([readings[name] for name in READINGS], [0.0] * len(READINGS))
     dc.figure("read_err_mv", error)
+
+
+# R1 levels closer than this share of their mean count as one; the dither's smallest step is 0.06 %
+LEVEL_TOLERANCE = 2e-4
+DITHER_PAIRS = 64
+RESET_PAIRS = 16
+
+
+def pair_levels(time, value, ph, level, start, stop):
+    """Mean of value late in each pair from start, over 60 to 95 % of it; a rising edge of ph ends a pair."""
+    rises = dc.crossings(time, ph, level, rising=True)
+    edges = np.concatenate(([start], rises[(rises > start) & (rises < stop)]))
+    return np.array([dc.mean_over(time, value, begin + 0.6 * (end - begin), begin + 0.95 * (end - begin))
+                     for begin, end in zip(edges[:-1], edges[1:])])
+
+
+def distinct_levels(values, tolerance):
+    """Groups of values that lie within tolerance of their sorted neighbours."""
+    return 1 + int(np.sum(np.diff(np.sort(values)) > tolerance))
+
+
+def dither(folder, values):
+    vdd, current = need(values, "vdd", "i_r1")
+    wave = dc.read_waveform(os.path.join(folder, "wave.txt"))
+    lacking = [name for name in ("v(vx)", "v(vmid)", "v(ph)", "v(en_a)") if name not in wave]
+    if lacking:
+        raise dc.WaveformError(f"wave.txt has no {', '.join(lacking)}")
+    time, ph, half = wave["time"], wave["v(ph)"], vdd / 2
+    r1 = (wave["v(vx)"] - wave["v(vmid)"]) / current
+
+    # enable, disable, enable again
+    rises = dc.crossings(time, wave["v(en_a)"], half, rising=True)
+    falls = dc.crossings(time, wave["v(en_a)"], half, rising=False)
+    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
+        raise dc.WaveformError(f"en rises {len(rises)} and falls {len(falls)} times, need high, low, high")
+    first = pair_levels(time, r1, ph, half, rises[0], falls[0])
+    second = pair_levels(time, r1, ph, half, rises[1], time[-1])
+    if len(first) < DITHER_PAIRS or len(second) < RESET_PAIRS:
+        raise dc.WaveformError(f"{len(first)} and {len(second)} pairs after the enables, "
+                               f"need {DITHER_PAIRS} and {RESET_PAIRS}")
+
+    levels = first[:DITHER_PAIRS]
+    mean = float(np.mean(levels))
+    if mean <= 0:
+        raise dc.WaveformError(f"R1 reads {mean:.4g} Ohm")
+    tolerance = LEVEL_TOLERANCE * mean
+    dc.figure("r1_mean_kohm", mean / 1e3)
+    dc.figure("distinct_steps", distinct_levels(levels, tolerance))
+    dc.figure("spread_pct", float(np.ptp(levels)) / mean * 100)
+    dc.figure("step_max_pct", float(np.max(np.abs(np.diff(levels)))) / mean * 100)
+    repeat = np.abs(second[:RESET_PAIRS] - first[:RESET_PAIRS]) > tolerance
+    dc.figure("reset_mismatch", int(np.sum(repeat)))
+
+
+# readings of each step of the tester's sequence, in its order
+STEPS = {
+    "disabled": ("disabled_ua", "dout_disabled_mv"),
+    "offset": ("duty_zero_pct", "freq_mhz"),
+    "span": ("duty_pos_pct", "duty_neg_pct", "span_pp"),
+    "thresholds": ("thr_lo_mv", "thr_hi_mv", "hyst_mv"),
+    "swing": ("swing_hi_mv", "swing_lo_mv", "swing_mv"),
+    "mode01": ("mode01_periods",),
+}
 
 
 def procedure(folder, values):
@@ -269,7 +400,10 @@ def procedure(folder, values):
     unmeasured = [name for name in limits if name not in readings]
     if unmeasured:
         raise dc.WaveformError(f"limits {path} name readings the bench does not take: {', '.join(unmeasured)}")
-    failed = 0
+    stepless = set(readings) ^ {name for names in STEPS.values() for name in names}
+    if stepless:
+        raise dc.WaveformError(f"readings and steps disagree on {', '.join(sorted(stepless))}")
+    outside = set()
     for name, value in readings.items():
         dc.figure(name, value)
         bound = limits.get(name, {})
@@ -277,13 +411,21 @@ def procedure(folder, values):
             if key in bound:
                 dc.figure(f"{name}_{key}", bound[key])
         if value < bound.get("min", -np.inf) or value > bound.get("max", np.inf):
-            failed += 1
-    dc.figure("failed_steps", failed)
+            outside.add(name)
+
+    # a step fails once, however many of its readings are out
+    failed = [step for step, names in STEPS.items() if outside & set(names)]
+    for step in STEPS:
+        dc.figure(f"step_{step}_failed", int(step in failed))
+    dc.figure("failed_steps", len(failed))
+    if failed:
+        sys.stdout.flush()
+        print(f"procedure: failed steps {', '.join(failed)}", file=sys.stderr)
 
 
 BENCHES = {"idle": idle, "startup": startup, "supply": supply, "span": span, "inl": inl,
            "offset": offset, "sine": sine, "overrange": overrange, "mode01": mode01, "muxread": muxread,
-           "procedure": procedure}
+           "procedure": procedure, "ripple": ripple, "dither": dither}
 
 
 def main(argv):

@@ -2,9 +2,12 @@
 .include $ROOT/spice/sdm.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param t_on=1u t_count=6u t_pos=17.5u t_neg=30.5u t_settle=3u
-.param t_vx=43.5u t_vx_neg=49.5u t_vo=55.5u t_vo_neg=64.5u t_vc=72.5u t_stop=108.5u
+.param t_vx=43.5u t_vx_neg=49.5u t_vo=55.5u t_vo_neg=64.5u t_vc=72.5u t_stop=123.5u
 .param t_off=1u t_edge=5n t_read=0.2u v_step=0.2 v_frozen=0.45
 .include $ROOT/benches/fixture.sp
+
+* Mode 01 is counted over the tester's 50 us from en. The first ramp from the clamped vc
+* takes 13 to 16 us and a period 5 to 7 us, so a good part shows at least twice the limit.
 
 * en drops for t_off before each test mode, which clamps vc and resets the phase
 Ven en 0 pwl(0 0 {t_on} 0 {t_on+t_edge} {dvdd}
@@ -31,7 +34,7 @@ Vin vin cm pwl(0 0 {t_pos} 0 {t_pos+t_edge} {-v_step/2}
 + {t_vo} {v_frozen/2} {t_vo+t_edge} {-v_frozen/2} {t_vo_neg} {-v_frozen/2} {t_vo_neg+t_edge} {v_frozen/2}
 + {t_vc} {v_frozen/2} {t_vc+t_edge} 0)
 
-.tran 2n 108.5u 0 1n uic
+.tran 2n 123.5u 0 1n uic
 .control
 set num_threads=1
 save v(dout) v(tpin) i(vavdd) i(vdvdd) i(viref)

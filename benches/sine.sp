@@ -4,6 +4,9 @@
 .param t_en=0.2u tsel1=0 tsel0=0
 .param t_start=4u t_stop=104u
 .include $ROOT/benches/harness.sp
+* The dither changes its code at every other rise, and the first period after a change
+* carries C_int*dU/(2*I_B*T) of it, up to about 0.4 pp in one period. The codes are the
+* same in every run, as the dither starts from its reset state.
 Vip vip cm sin(0 0.075 20k {t_start})
 Vin vin cm sin(0 -0.075 20k {t_start})
 

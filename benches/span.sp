@@ -4,16 +4,18 @@
 .param t_en=0.2u tsel1=0 tsel0=0
 .param t_start=4u t_step=14u t_settle=3u t_stop=27u
 .include $ROOT/benches/harness.sp
+* The post takes the dither's charge term out of both windows (dc.steady_duty), up to
+* 0.07 pp over 10 us.
 Vip vip cm pwl(0 -0.1 {t_step} -0.1 {t_step+10n} 0.1)
 Vin vin cm pwl(0 0.1 {t_step} 0.1 {t_step+10n} -0.1)
 
 .tran 1n 27u 0 1n uic
 .control
 set num_threads=1
-save v(dout)
+save v(dout) v(xdut.vc)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(dout)
+wrdata wave.txt v(dout) v(xdut.vc)
 .endc
 .end

@@ -3,6 +3,8 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param t_en=0.2u t_start=4u t_stop=10u tsel1=0 tsel0=0
 .include $ROOT/benches/harness.sp
+* Current over whole periods: the dither adds no static current, and its codes only
+* move the period.
 Vip vip cm 0
 Vin vin cm 0
 

@@ -372,10 +372,12 @@ core).
 Test modes
 ----------
 
-tsel is changed only while en is low. Modes 10 and 11 put vx or vo on tpin and are read with the
-loop frozen by ±0.45 V. Mode 01 puts vc on tpin. The pin's 20 pF and 1 MΩ then slow the loop to a
-period of about 14 µs, and it may be used only from 0 to +150 mV input. doc/test_procedure.rst gives
-the tester's sequence and its limits.
+tsel is changed only while en is low. Modes 10 and 11 put vx or vo on tpin and may be read only
+with the loop frozen by ±0.45 V. With the loop running at 0 V and vx on the loaded pin, dout
+chattered at 7.7 MHz at slow_cold and the loop stopped at fast_hot (mode-10 runs). Mode 01 puts vc
+on tpin. The pin's 20 pF and 1 MΩ then slow the loop to a period of 5 to 7 µs after a first ramp of
+13 to 16 µs from the clamped vc (procedure runs), and it may be used only from 0 to +150 mV input.
+doc/test_procedure.rst gives the tester's sequence and its limits.
 
 .. list-table::
    :header-rows: 1

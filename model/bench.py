@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from . import blocks, loop, netlist, spectrum
+from . import blocks, lock, loop, netlist, spectrum
 
 ROOT = netlist.ROOT
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -22,14 +22,19 @@ WINDOW = {"t_start": 4e-6, "t_pos": 9.5e-6, "t_neg": 20e-6, "t_settle": 2.5e-6, 
 
 
 def transistor_loop(corner):
-    """Duty and frequency of the whole modulator at 0, +150 and -150 mV DC, four whole periods each."""
+    """Duty, frequency and first rise from enable of the whole modulator at 0, +150 and -150 mV DC.
+
+    Each window holds four whole periods. The rise that opens it, counted from enable, gives the
+    model the same dither codes.
+    """
     w = WINDOW
+    t_en = 0.2e-6
     deck = f"""\
 .include {corner.header}
 .include {corner.netlist}
 .include {blocks.STDCELL}
 .include {ROOT}/spice/sdm.sp
-.param t_en=0.2u tsel1=0 tsel0=0
+.param t_en={t_en:.4g} tsel1=0 tsel0=0
 .include {ROOT}/benches/harness.sp
 Vip vip cm pwl(0 0 {w['t_pos']:.4g} 0 {w['t_pos'] + 10e-9:.4g} 0.075 {w['t_neg']:.4g} 0.075 {w['t_neg'] + 10e-9:.4g} -0.075)
 Vin vin cm pwl(0 0 {w['t_pos']:.4g} 0 {w['t_pos'] + 10e-9:.4g} -0.075 {w['t_neg']:.4g} -0.075 {w['t_neg'] + 10e-9:.4g} 0.075)
@@ -48,28 +53,33 @@ wrdata loop.txt v(dout)
     level = corner.dvdd / 2
     windows = [(w["t_start"], w["t_pos"]), (w["t_pos"] + w["t_settle"], w["t_neg"]),
                (w["t_neg"] + w["t_settle"], w["t_stop"])]
+    rises = dc.crossings(wave["time"], wave["v(dout)"], level, rising=True)
+    rises = rises[rises > t_en]
     results = []
     for start, stop in windows:
         periods = dc.whole_periods(wave["time"], wave["v(dout)"], level, start, stop, count=4)
-        results.append((periods.duty, periods.frequency))
+        first = int(np.count_nonzero(rises <= periods.starts[0] + 1e-12))
+        results.append((periods.duty, periods.frequency, first))
     return results
 
 
 def parameters(corner):
+    factors, resistance = blocks.dither(corner)
     vin, up, down = blocks.ota1_currents(corner)
     c_vc, c_cap = blocks.capacitance(corner)
-    upper, lower, static = blocks.trips(corner, c_vc, c_cap, vin, up, down)
+    upper, lower, static = blocks.trips(corner, c_vc, c_cap, vin, up, down, factors)
     frequency, density = blocks.noise(corner)
     in_band = blocks.band_noise(frequency, density, 10, BAND)
-    params = loop.Parameters(c_vc, vin, up, down, upper, lower, in_band / math.sqrt(BAND - 10), corner.name)
+    params = loop.Parameters(c_vc, vin, up, down, upper, lower, in_band / math.sqrt(BAND - 10), corner.name,
+                             factors)
     params.check()
-    return params, static, c_cap, in_band, float(np.interp(1e3, frequency, density))
+    return params, static, c_cap, in_band, float(np.interp(1e3, frequency, density)), resistance
 
 
 def main():
     try:
         corner = blocks.Corner()
-        params, static, c_cap, in_band, density = parameters(corner)
+        params, static, c_cap, in_band, density, resistance = parameters(corner)
         ratio, _ = blocks.rppd_noise_ratio(corner)
         if not 0.8 < ratio < 1.25:
             raise blocks.BlockError(f"rppd makes {ratio:.3g} times its thermal noise in .noise, so no noise "
@@ -77,27 +87,37 @@ def main():
         with open(os.path.join(corner.folder, "params.json"), "w") as handle:
             handle.write(params.to_json())
 
-        modelled = [loop.duty_and_frequency(params, vin) for vin in COMPARED]
         if os.environ.get("MODEL_BLOCKS_ONLY"):
             # long records over supply and temperature take the parameters alone
-            dc.figure("model_freq_mhz", modelled[0][1] / 1e6)
+            dc.figure("model_freq_mhz", loop.duty_and_frequency(params, 0.0)[1] / 1e6)
             return 0
         measured = transistor_loop(corner)
+        modelled = [loop.duty_and_frequency(params, vin, first_rise=first)
+                    for vin, (_, _, first) in zip(COMPARED, measured)]
         sndr = spectrum.sndr(params, seed=1)
-    except (blocks.BlockError, loop.ParameterError, netlist.NetlistError, dc.WaveformError, ValueError) as error:
+        locked, locked_at = lock.worst(loop.Parameters(**{**vars(params), "dither": np.ones(1)}))
+        dithered, dithered_at = lock.worst(params)
+    except (blocks.BlockError, loop.ParameterError, netlist.NetlistError, dc.WaveformError, lock.LockError,
+            ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    (duty0, freq0) = measured[0]
-    dc.figure("freq_err_pct", abs(modelled[0][1] - freq0) / freq0 * 100)
+    dc.figure("freq_err_pct", max(abs(m[1] - t[1]) / t[1] for m, t in zip(modelled, measured)) * 100)
     dc.figure("duty_err_pp", max(abs(m[0] - t[0]) for m, t in zip(modelled, measured)) * 100)
     dc.figure("sndr_db", sndr)
-    dc.figure("model_freq_mhz", modelled[0][1] / 1e6)
-    dc.figure("loop_freq_mhz", freq0 / 1e6)
-    for vin, (duty_model, _), (duty_loop, _) in zip(COMPARED, modelled, measured):
+    dc.figure("timer_error_pp", dithered)
+    dc.figure("timer_error_at_cycles", dithered_at)
+    dc.figure("timer_error_undithered_pp", locked)
+    dc.figure("timer_error_undithered_at_cycles", locked_at)
+    for vin, (duty_model, freq_model), (duty_loop, freq_loop, first) in zip(COMPARED, modelled, measured):
         tag = f"{'m' if vin < 0 else 'p'}{abs(round(vin * 1e3)):03d}"
         dc.figure(f"model_duty_{tag}_pct", duty_model * 100)
         dc.figure(f"loop_duty_{tag}_pct", duty_loop * 100)
+        dc.figure(f"model_freq_{tag}_mhz", freq_model / 1e6)
+        dc.figure(f"loop_freq_{tag}_mhz", freq_loop / 1e6)
+        dc.figure(f"window_rise_{tag}", first)
+    dc.figure("dither_spread_pct", (resistance.max() - resistance.min()) / resistance.mean() * 100)
+    dc.figure("dither_levels", len(np.unique(np.round(resistance, 1))))
 
     zero = int(np.argmin(np.abs(params.vin)))
     i_b = (params.i_up[:, zero].mean() + params.i_down[:, zero].mean()) / 2
@@ -113,6 +133,8 @@ def main():
     dc.figure("trip_lo_mv", params.lower.level[middle] * 1e3)
     dc.figure("td_up_ns", params.upper.delay[middle] * 1e9)
     dc.figure("td_down_ns", params.lower.delay[middle] * 1e9)
+    dc.figure("ramp_efficiency_up", params.upper.efficiency[middle])
+    dc.figure("ramp_efficiency_down", params.lower.efficiency[middle])
     dc.figure("noise_uv", in_band * 1e6)
     dc.figure("noise_1khz_nv", density * 1e9)
     dc.figure("rppd_noise_ratio", ratio)

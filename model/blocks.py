@@ -17,6 +17,10 @@ STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spi
 SWING = 0.5          # V, vo from vmid while OTA1's currents are taken; pair B is fully switched at 0.25 V
 RAMP = 0.4           # V, vc ramps from vmid - RAMP to vmid + RAMP, well past both trips
 TRIP_INPUTS = (-0.2, 0.0, 0.2)
+DITHER_PAIRS = 72
+DITHER_PAIR = 50e-9
+DITHER_CURRENT = 8e-6
+DITHER_BITS = 5
 K_BOLTZMANN = 1.380649e-23
 
 
@@ -75,9 +79,38 @@ Xdut inp inn iref en tsel1 tsel0 tpin dout avdd dvdd 0 {' '.join(netlist.INNER)}
 """
 
 
+def dither_nodeset(corner, path=os.path.join(netlist.ROOT, "spice", "sdm_dither.sp")):
+    """.nodeset of the dither's register at its reset state, with ph low.
+
+    With en held high from the start, the register's latches have no single operating point, and
+    the DC runs fail to find one. The reset devices say which state en low would set: a stage
+    whose slave node is pulled to vss holds 1, one pulled to avdd holds 0.
+    """
+    if not os.path.isfile(path):
+        raise BlockError(f"no dither netlist {path}")
+    state = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) >= 5 and fields[0].lower().startswith("xrs") and fields[1].startswith("s"):
+                stage = int(fields[1][1:])
+                state[stage] = 1 if fields[3] == "vss" else 0
+    if sorted(state) != list(range(1, len(state) + 1)) or len(state) < 2:
+        raise BlockError(f"{path}: no reset device on every stage")
+    high = corner.vdd
+    values = []
+    for stage, bit in state.items():
+        values += [f"v(xdut.xdither.q{stage})={bit * high:g}", f"v(xdut.xdither.s{stage})={(1 - bit) * high:g}"]
+        if stage > 1:
+            # the master is open while ph is low and follows the stage before
+            before = state[stage - 1]
+            values += [f"v(xdut.xdither.m{stage})={before * high:g}", f"v(xdut.xdither.mb{stage})={(1 - before) * high:g}"]
+    return ".nodeset " + " ".join(values) + "\n"
+
+
 def held(corner, noise_input=False):
     """vo held at vmid + swing, vc at vmid through Vhold, the phase forced."""
-    return fixture(corner, netlist.opened("sdm_open", ["Xphase"])) + f"""\
+    return fixture(corner, netlist.opened("sdm_open", ["Xphase"])) + dither_nodeset(corner) + f"""\
 .param swing=0.5 phase=0
 Ven en 0 {{dvdd}}
 Vd vd 0 dc 0 ac {1 if noise_input else 0}
@@ -224,8 +257,10 @@ print density
 
 def ramp_schedule(corner, slopes, start=1.5e-6, hold=0.3e-6):
     """PWL points of vc and of the input: for each input, two cycles of a rise and a fall at its slopes."""
+    # vc rises with the supplies: held at its first level from t = 0, the dither's latches
+    # fail to converge during the power-up ramp at slow_cold
     middle = corner.vdd / 2
-    time, level = [0.0, start], [middle - RAMP, middle - RAMP]
+    time, level = [0.0, 0.1e-6, start], [0.0, middle - RAMP, middle - RAMP]
     drive = [(0.0, slopes[0][0])]
     ramps = []
     for vin, up, down in slopes:
@@ -241,7 +276,7 @@ def ramp_schedule(corner, slopes, start=1.5e-6, hold=0.3e-6):
     return time, level, drive, ramps
 
 
-def trips(corner, c_vc, c_cap, vin_grid, up, down):
+def trips(corner, c_vc, c_cap, vin_grid, up, down, dither=np.ones(1)):
     """Trip levels and loop delays from vc ramped at the slopes that OTA1 gives, C_int taken out.
 
     The ramp source carries OTA1's current less the charge of what stays on vc, which is added
@@ -272,17 +307,19 @@ wrdata ramp.txt v(vc) v(vx) v(vo) v(vmid) i(vramp)
 """
     run(corner, "trips", deck)
     wave, _ = table(corner, "ramp.txt", ["v(vc)", "v(vx)", "v(vo)", "v(vmid)", "i(vramp)"])
-    return trip_tables(wave, ramps, c_vc - c_cap, c_vc)
+    return trip_tables(wave, ramps, c_vc - c_cap, c_vc, dither)
 
 
-def trip_tables(wave, ramps, parasitic, c_vc):
+def trip_tables(wave, ramps, parasitic, c_vc, dither=np.ones(1)):
     """Trip level and delay of every ramp, averaged over the two phases at each slope, and the static levels.
 
     The trip is vc where vo crosses vmid, which is where dout switches. vc is taken from the mean
     of vmid, because vmid itself spikes by about 20 mV at each edge. OTA1 turns gradually, so the
     turn is the corner of the two straight ramps that its charge would give vc: vc is integrated
     from OTA1's current through the edge, and the incoming ramp is intersected with the outgoing one.
-    The delay runs from the trip to that corner.
+    The delay runs from the trip to that corner. The run starts from enable, so the dither's code at
+    each ramp follows from the count of rises (as in loop.dout_edges), and every level is divided by
+    its code's factor: the tables hold the levels at the reset code.
     """
     t = wave["time"]
     settled = t > 1.0e-6
@@ -293,8 +330,11 @@ def trip_tables(wave, ramps, parasitic, c_vc):
     current = wave["i(vramp)"] + parasitic * np.gradient(wave["v(vc)"], t)
 
     upper, lower, levels = [], [], {"thr_hi": [], "thr_lo": [], "swing_hi": [], "swing_lo": []}
+    rise = 0
     for vin, rising, slope, begin, end in ramps:
         sign = 1 if rising else -1
+        rise += rising
+        factor = float(dither[(rise // 2 if rising else (rise + 1) // 2) % len(dither)])
         inside = (t >= begin) & (t <= end)
         tw, vow = t[inside], vo[inside] * sign
         cross = np.nonzero((vow[:-1] <= 0) & (vow[1:] > 0))[0]
@@ -302,7 +342,7 @@ def trip_tables(wave, ramps, parasitic, c_vc):
             raise BlockError(f"vo crosses vmid {len(cross)} times on the ramp at {begin * 1e6:.2f} us")
         k = cross[0]
         t_x = tw[k] - vow[k] * (tw[k + 1] - tw[k]) / (vow[k + 1] - vow[k])
-        level = float(np.interp(t_x, t, vc))
+        level = float(np.interp(t_x, t, vc)) / factor
 
         # free vc through the edge, from 80 mV ahead of the trip to 250 ns after it
         t_a = max(t_x - 0.08 / slope, begin, t_x - 400e-9)
@@ -317,11 +357,19 @@ def trip_tables(wave, ramps, parasitic, c_vc):
             raise BlockError(f"OTA1's current has not turned and settled 250 ns after the trip at {t_x * 1e6:.3f} us")
         incoming = slope * sign
         corner = (free[-1] - np.interp(t_a, t, vc) + incoming * t_a - outgoing * tf[-1]) / (incoming - outgoing)
-        (upper if rising else lower).append((slope, level, corner - t_x))
+        # mean current of the ramp up to 80 mV ahead of the trip, where the turn takes over,
+        # from the mirror of this trip on the other side: vo starts to leave full swing well before
+        # the trip, and pair B's current with it
+        span = (t >= begin) & (t <= t_a) & (sign * vc >= -abs(level * factor))
+        if span.sum() < 10:
+            raise BlockError(f"the ramp at {begin * 1e6:.2f} us has too few samples before its trip")
+        efficiency = sign * float(np.mean(current[span])) / (slope * c_vc)
+        (upper if rising else lower).append((slope, level, corner - t_x, efficiency))
 
-        # static levels at the end of the hold that follows
+        # static levels at the end of the hold that follows, after this edge's step
         index = np.argmin(np.abs(t - (end + 0.29e-6)))
-        levels["thr_lo" if rising else "thr_hi"].append(vx[index])
+        settled_factor = float(dither[((rise + 1) // 2) % len(dither)])
+        levels["thr_lo" if rising else "thr_hi"].append(vx[index] / settled_factor)
         levels["swing_hi" if rising else "swing_lo"].append(vo[index])
 
     if not upper or not lower:
@@ -331,9 +379,9 @@ def trip_tables(wave, ramps, parasitic, c_vc):
         # both phases at each input: average the pairs of equal slope
         points = sorted(points)
         keys = sorted({round(p[0], -3) for p in points})
-        rows = np.array([[np.mean([p[i] for p in points if round(p[0], -3) == key]) for i in range(3)]
+        rows = np.array([[np.mean([p[i] for p in points if round(p[0], -3) == key]) for i in range(4)]
                          for key in keys])
-        return loop.Trip(rows[:, 0], rows[:, 1], rows[:, 2])
+        return loop.Trip(rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3])
 
     static = {name: float(np.mean(values)) for name, values in levels.items()}
     return table_of(upper), table_of(lower), static
@@ -345,3 +393,147 @@ def band_noise(frequency, density, low, high):
     if inside.sum() < 2:
         raise BlockError(f"the noise run has no points from {low} to {high} Hz")
     return math.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside]))
+
+
+def dither(corner, pairs=DITHER_PAIRS):
+    """R1 at each code of the period dither over its whole cycle from reset, as trip-level factors.
+
+    The top level's R1 and dither instances run alone for `pairs` pairs, clocked by ph with real
+    edges, with I3's current forced through R1 into a held vmid, and R1 is read late in each pair.
+    Its levels give the codes (the highest R1 is code 0), the codes give the register's bit stream,
+    and the shortest linear recurrence that makes that stream (Berlekamp-Massey) carries the
+    sequence on over the whole cycle. Returns the factors and R1 in ohms, a value a pair.
+    """
+    resistance = dither_run(corner, pairs)
+    codes, levels = dither_codes(resistance)
+    stream = code_bits(codes)
+    taps = recurrence(stream)
+    if 2 * len(taps) >= len(stream):
+        raise BlockError(f"{len(stream)} bits of the dither's register cannot fix a recurrence of order {len(taps)}")
+    cycle = cycle_codes(stream[:len(taps)], taps)
+    ohms = levels[cycle]
+    return ohms / ohms[0], ohms
+
+
+def dither_run(corner, pairs):
+    lines = [netlist.instance("XR1"), netlist.instance("Xdither")]
+    supplied = {"vx", "vmid", "ph", "phb", "en_a", "en_ab", "avdd", "vss"}
+    missing = supplied - {net for line in lines for net in line.split()[1:]}
+    if missing:
+        raise BlockError(f"R1 and the dither do not reach {', '.join(sorted(missing))}")
+    period = DITHER_PAIR
+    start = 0.4e-6
+    stop = start + (pairs + 0.5) * period
+    high = period / 2 - 2e-9
+    deck = f"""\
+.include {corner.header}
+.include {corner.netlist}
+.option rshunt=1e12
+Vavdd avdd 0 pwl(0 0 0.1u {{vdd}})
+Vvss vss 0 0
+Vmid vmid 0 pwl(0 0 0.1u {{vdd/2}})
+Ir1 vmid vx pwl(0 0 0.1u {DITHER_CURRENT:.6g})
+Ven en_src 0 pwl(0 0 {start - 0.1e-6:.6g} 0 {start - 0.1e-6 + 2e-9:.6g} {{vdd}})
+Venb enb_src 0 pwl(0 0 0.1u {{vdd}} {start - 0.1e-6:.6g} {{vdd}} {start - 0.1e-6 + 2e-9:.6g} 0)
+Ren en_src en_a 1k
+Renb enb_src en_ab 1k
+Vph ph_src 0 pulse(0 {{vdd}} {start + period / 2:.6g} 2n 2n {high:.6g} {period:.6g})
+Vphb0 phb_top 0 pwl(0 0 0.1u {{vdd}})
+Vphb phb_src phb_top pulse(0 {{-vdd}} {start + period / 2:.6g} 2n 2n {high:.6g} {period:.6g})
+Rph ph_src ph 500
+Rphb phb_src phb 500
+{chr(10).join(lines)}
+* longer steps stop the run at an edge of ph (doc/notes/dither_bench_step.rst)
+.tran 1n {stop:.6g} 0 2n
+.control
+set num_threads=1
+save v(vx) v(vmid)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata dither.txt v(vx) v(vmid)
+.endc
+"""
+    run(corner, "dither", deck)
+    wave, time_name = table(corner, "dither.txt", ["v(vx)", "v(vmid)"])
+    time = wave[time_name]
+    # late in each pair, the first read before the first rise of ph
+    reads = start + period / 2 - 5e-9 + np.arange(pairs) * period
+    if reads[-1] > time[-1]:
+        raise BlockError("the dither run ends before its last pair")
+    resistance = (np.interp(reads, time, wave["v(vx)"]) - np.interp(reads, time, wave["v(vmid)"])) / DITHER_CURRENT
+    if not np.all(resistance > 0):
+        raise BlockError("R1 reads negative in the dither run")
+    return resistance
+
+
+def dither_codes(resistance, bits=DITHER_BITS):
+    """Code of each pair from R1's level, and R1 at each code; every code must be seen."""
+    order = np.sort(resistance)
+    spacing = (order[-1] - order[0]) / (2 ** bits - 1)
+    if spacing <= 0:
+        raise BlockError("R1 does not move in the dither run")
+    breaks = np.nonzero(np.diff(order) > spacing / 4)[0]
+    bounds = np.concatenate(([order[0] - spacing], (order[breaks] + order[breaks + 1]) / 2, [order[-1] + spacing]))
+    if len(bounds) - 1 != 2 ** bits:
+        raise BlockError(f"the dither run shows {len(bounds) - 1} levels of R1, need all {2 ** bits}")
+    rank = np.searchsorted(bounds, resistance) - 1
+    codes = 2 ** bits - 1 - rank
+    levels = np.array([resistance[codes == code].mean() for code in range(2 ** bits)])
+    return codes, levels
+
+
+def code_bits(codes, bits=DITHER_BITS):
+    """The register's bit stream, oldest first: the first code's bits, then each new bit 0."""
+    mask = 2 ** (bits - 1) - 1
+    for index in range(1, len(codes)):
+        if codes[index] >> 1 != codes[index - 1] & mask:
+            raise BlockError(f"the dither's code {codes[index - 1]} is followed by {codes[index]} at pair "
+                             f"{index}: the register does not shift by one bit a pair")
+    first = [(int(codes[0]) >> bit) & 1 for bit in range(bits - 1, -1, -1)]
+    return np.array(first + [int(code) & 1 for code in codes[1:]], dtype=np.int8)
+
+
+def recurrence(stream):
+    """Taps t of the shortest recurrence s[n] = XOR of s[n - 1 - k] over the k where t[k] is 1 (Berlekamp-Massey)."""
+    stream = [int(bit) for bit in stream]
+    current, previous = [1], [1]
+    order, shift = 0, 1
+    for n in range(len(stream)):
+        discrepancy = stream[n]
+        for k in range(1, order + 1):
+            discrepancy ^= current[k] & stream[n - k] if k < len(current) else 0
+        if not discrepancy:
+            shift += 1
+            continue
+        update = current + [0] * max(0, len(previous) + shift - len(current))
+        for k, bit in enumerate(previous):
+            update[k + shift] ^= bit
+        if 2 * order <= n:
+            previous, order, shift = current, n + 1 - order, 1
+        else:
+            shift += 1
+        current = update
+    current = current + [0] * max(0, order + 1 - len(current))
+    return np.array(current[1:order + 1], dtype=np.int8)
+
+
+def cycle_codes(seed, taps, bits=DITHER_BITS, longest=4096):
+    """Codes a pair from the seed bits on, over one whole cycle of the recurrence."""
+    order = len(taps)
+    if order < bits:
+        raise BlockError(f"the dither's recurrence has order {order}, less than its {bits} code bits")
+    stream = [int(bit) for bit in seed]
+    start = tuple(stream)
+    while True:
+        stream.append(sum(taps[k] * stream[-1 - k] for k in range(order)) % 2)
+        if tuple(stream[-order:]) == start:
+            break
+        if len(stream) > longest:
+            raise BlockError(f"the dither's sequence does not repeat within {longest} pairs")
+    length = len(stream) - order
+    codes = []
+    for pair in range(length):
+        window = stream[pair:pair + bits]
+        codes.append(int("".join(str(bit) for bit in window), 2))
+    return np.array(codes)

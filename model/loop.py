@@ -25,6 +25,11 @@ class Trip:
     slope: np.ndarray   # V/s, ascending
     level: np.ndarray   # vc at the crossing of vo through vmid, V from vmid
     delay: np.ndarray   # from that crossing to the turn of OTA1's current, s
+    efficiency: np.ndarray = None  # mean current of the ramp that ends here over OTA1's DC current
+
+    def __post_init__(self):
+        if self.efficiency is None:
+            self.efficiency = np.ones(len(self.slope))
 
     def at(self, slope):
         if not self.slope[0] * 0.5 <= slope <= self.slope[-1] * 2:
@@ -32,6 +37,9 @@ class Trip:
                                  f"({self.slope[0]:.4g} to {self.slope[-1]:.4g} V/s)")
         return (float(np.interp(slope, self.slope, self.level)),
                 float(np.interp(slope, self.slope, self.delay)))
+
+    def efficiency_at(self, slope):
+        return float(np.interp(slope, self.slope, self.efficiency))
 
 
 @dataclasses.dataclass
@@ -44,6 +52,11 @@ class Parameters:
     lower: Trip             # reached while vc falls (level below vmid), dout falls there
     noise: float = 0.0      # V/sqrt(Hz), input-referred, white in the band of interest
     corner: str = "ideal"
+    dither: np.ndarray = dataclasses.field(default_factory=lambda: np.ones(1))  # trip scale per code, from reset
+
+    def scale(self, code):
+        """Trip level factor of the dither's code index, counted from the reset state."""
+        return float(self.dither[code % len(self.dither)])
 
     def currents(self, vin, phase):
         if not self.vin[0] <= vin <= self.vin[-1]:
@@ -73,8 +86,10 @@ class Parameters:
 
     def to_json(self):
         def trip(t):
-            return {"slope": t.slope.tolist(), "level": t.level.tolist(), "delay": t.delay.tolist()}
+            return {"slope": t.slope.tolist(), "level": t.level.tolist(), "delay": t.delay.tolist(),
+                    "efficiency": t.efficiency.tolist()}
         return json.dumps({"corner": self.corner, "c_int": self.c_int, "noise": self.noise,
+                           "dither": self.dither.tolist(),
                            "vin": self.vin.tolist(), "i_up": self.i_up.tolist(), "i_down": self.i_down.tolist(),
                            "upper": trip(self.upper), "lower": trip(self.lower)}, indent=1)
 
@@ -83,10 +98,11 @@ class Parameters:
         try:
             data = json.loads(text)
             vin = np.array(data["vin"], float)
-            trips = [Trip(*(np.array(data[side][key], float) for key in ("slope", "level", "delay")))
+            trips = [Trip(*(np.array(data[side][key], float) for key in ("slope", "level", "delay", "efficiency")))
                      for side in ("upper", "lower")]
             params = cls(float(data["c_int"]), vin, np.array(data["i_up"], float), np.array(data["i_down"], float),
-                         trips[0], trips[1], float(data.get("noise", 0.0)), str(data.get("corner", "")))
+                         trips[0], trips[1], float(data.get("noise", 0.0)), str(data.get("corner", "")),
+                         np.array(data["dither"], float))
         except (ValueError, KeyError, TypeError) as error:
             raise ParameterError(f"garbled parameters: {error!r}") from None
         params.check()
@@ -110,10 +126,16 @@ class Parameters:
             if getattr(self, name).shape != (2, n):
                 raise ParameterError(f"{name} must have two phases of {n} points")
         for trip in (self.upper, self.lower):
-            if not len(trip.slope) == len(trip.level) == len(trip.delay) >= 1 or np.any(np.diff(trip.slope) <= 0):
+            if not len(trip.slope) == len(trip.level) == len(trip.delay) == len(trip.efficiency) >= 1 or np.any(
+                    np.diff(trip.slope) <= 0):
                 raise ParameterError("a trip table is empty, uneven or not ascending in slope")
-        values = [self.c_int, self.noise, self.i_up, self.i_down] + [
-            getattr(t, k) for t in (self.upper, self.lower) for k in ("slope", "level", "delay")]
+            if np.any(np.abs(np.asarray(trip.efficiency) - 1) > 0.2):
+                raise ParameterError("a ramp's current is more than 20 % away from OTA1's DC current")
+        self.dither = np.asarray(self.dither, float)
+        if self.dither.ndim != 1 or len(self.dither) < 1 or np.any(self.dither <= 0.5) or np.any(self.dither >= 2):
+            raise ParameterError("the dither's trip factors must be a list of values near 1")
+        values = [self.c_int, self.noise, self.i_up, self.i_down, self.dither] + [
+            getattr(t, k) for t in (self.upper, self.lower) for k in ("slope", "level", "delay", "efficiency")]
         if not all(np.all(np.isfinite(v)) for v in values):
             raise ParameterError("a parameter is not finite")
         if not self.upper.level.min() > self.lower.level.max():
@@ -130,7 +152,7 @@ def _input(vin, t):
     return float(vin(t)) if callable(vin) else float(vin)
 
 
-def _ramp(params, vin, t, height, phase, rising, rng):
+def _ramp(params, vin, t, height, phase, rising, rng, scale=1.0):
     """Duration of a ramp of the given height that starts at t, its slope and the trip it meets."""
     trip = params.upper if rising else params.lower
     duration = None
@@ -143,26 +165,31 @@ def _ramp(params, vin, t, height, phase, rising, rng):
         up, down = params.currents(value, phase)
         slope = (up if rising else down) / params.c_int
         level, delay = trip.at(slope)
-        duration = height(level) / slope
+        level *= scale
+        duration = height(level) / (slope * trip.efficiency_at(slope))
         if duration <= 0:
             raise ParameterError("a ramp has no length: the trip levels and delays overlap")
         middle = t + duration / 2
     return duration, slope, level, delay
 
 
-def dout_edges(params, vin, t_stop, seed=None, phase=0):
+def dout_edges(params, vin, t_stop, seed=None, phase=0, first_rise=1):
     """dout's rising and falling edges from t = 0 to t_stop, starting at the lower turn with dout low.
 
     vin is a differential input in V, or a function of time. With a seed, input noise of the
-    parameters' density is added, the same for the same seed.
+    parameters' density is added, the same for the same seed. first_rise is the number of the
+    first rise counted from enable, which sets the dither's codes.
     """
     rng = np.random.default_rng(seed) if seed is not None else None
+    rise = first_rise
     level, delay = params.lower.at(params.currents(_input(vin, 0.0), phase)[1] / params.c_int)
+    level *= params.scale(rise // 2)
     vc = level - params.currents(_input(vin, 0.0), phase)[1] / params.c_int * delay
     t = 0.0
     rises, falls = [], []
     while True:
-        duration, slope, level, delay = _ramp(params, vin, t, lambda lv: lv - vc, phase, True, rng)
+        upper = params.scale(rise // 2)
+        duration, slope, level, delay = _ramp(params, vin, t, lambda lv: lv - vc, phase, True, rng, upper)
         t += duration
         if t > t_stop:
             break
@@ -171,26 +198,69 @@ def dout_edges(params, vin, t_stop, seed=None, phase=0):
         vc = level + slope * delay
         t += delay
 
-        duration, slope, level, delay = _ramp(params, vin, t, lambda lv: vc - lv, phase, False, rng)
+        lower = params.scale((rise + 1) // 2)
+        duration, slope, level, delay = _ramp(params, vin, t, lambda lv: vc - lv, phase, False, rng, lower)
         t += duration
         if t > t_stop:
             break
         falls.append(t)
         vc = level - slope * delay
         t += delay
+        rise += 1
     return Edges(np.array(rises), np.array(falls))
 
 
-def duty_and_frequency(params, vin, pairs=4):
-    """Duty and frequency of dout at a DC input, over whole pairs of periods in steady state."""
+def duty_and_frequency(params, vin, pairs=4, first_rise=None):
+    """Duty and frequency of dout at a DC input, over whole pairs of periods in steady state.
+
+    With first_rise, the window starts at that rise counted from enable, so it meets the same
+    dither codes as a transistor run's window that starts there.
+    """
     up, down = params.currents(vin, 0)
     period = params.c_int * (params.upper.level.mean() - params.lower.level.mean()) * (1 / up + 1 / down)
-    edges = dout_edges(params, vin, (2 * pairs + 3) * period * 1.5)
-    rises, falls = edges.rises, edges.falls
     first = 2
+    start_rise = 1 if first_rise is None else first_rise - first
+    if start_rise < 1:
+        raise ParameterError(f"a window from rise {first_rise} leaves no rise to settle on")
+    edges = dout_edges(params, vin, (2 * pairs + 3) * period * 1.5, first_rise=start_rise)
+    rises, falls = edges.rises, edges.falls
     count = 2 * pairs
     if len(rises) < first + count + 1:
         raise ParameterError("too few periods in the model run")
     start, stop = rises[first], rises[first + count]
     high = np.sum(falls[first:first + count] - rises[first:first + count])
     return high / (stop - start), count / (stop - start)
+
+
+def transfer_with_alternation(slope, alternation, inputs, form="offset", pairs=4):
+    """Duty at each input of a straight-line loop whose swapped mirrors alternate by e = alternation.
+
+    slope is the duty per volt at zero input. With form "offset" the alternation is a current that
+    adds to the input's in one phase and subtracts in the other, so single periods read
+    (1 + x -+ e)/2; with form "gain" both of OTA1's currents scale by 1 -+ e, as an error of the
+    fed-back current does. Returns the duty that a count over whole pairs reads and the one that
+    counts odd and even periods apart. The pair count is exact for the gain form and reads
+    e^2 x / (1 - x^2) high for the offset form; the odd and even counts are exact for the offset form.
+    """
+    i_b = 4e-6
+    if form == "offset":
+        params = Parameters.ideal(i_b=i_b, g_a=2 * slope * i_b)
+        sense = np.array([[1.0], [-1.0]]) * alternation * i_b
+        params.i_up = params.i_up + sense
+        params.i_down = params.i_down - sense
+    elif form == "gain":
+        params = Parameters.ideal(i_b=i_b, g_a=2 * slope * i_b, alternation=alternation)
+    else:
+        raise ParameterError(f"unknown form of alternation {form!r}")
+    pooled, separate = [], []
+    for vin in inputs:
+        slowest = [params.currents(vin, phase) for phase in (0, 1)]
+        period = params.c_int * 0.5 * (1 / min(c[0] for c in slowest) + 1 / min(c[1] for c in slowest))
+        edges = dout_edges(params, vin, (2 * pairs + 4) * period * 1.5)
+        rises, falls = edges.rises[2:2 + 2 * pairs + 1], edges.falls[2:2 + 2 * pairs]
+        if len(falls) < 2 * pairs:
+            raise ParameterError("too few periods in the alternation run")
+        high, length = falls - rises[:-1], np.diff(rises)
+        pooled.append(high.sum() / length.sum())
+        separate.append(0.5 * (high[0::2].sum() / length[0::2].sum() + high[1::2].sum() / length[1::2].sum()))
+    return np.array(pooled), np.array(separate)

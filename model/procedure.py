@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from . import loop, netlist, timer
+from . import lock, loop, netlist, timer
 
 sys.path.insert(0, os.path.join(netlist.ROOT, "benches"))
 import dutycycle as dc  # noqa: E402
@@ -54,8 +54,16 @@ def count(params, vin, rng, pairs=PAIRS):
     windows = timer.counts(edges.rises, edges.falls, pairs, first_edge=phase)
     if not windows:
         raise loop.ParameterError(f"no whole timer window at {vin * 1e3:.0f} mV")
-    high, length = windows[0]
-    return high / length, 2 * pairs / (length * timer.CLOCK_PERIOD)
+    length = windows[0][1] + windows[0][3]
+    return timer.duty(windows[0]), 2 * pairs / (length * timer.CLOCK_PERIOD)
+
+
+def noise_duty(params, rng, pairs=PAIRS):
+    """Odd/even duty of the exact edges of one count window at zero input, with input noise."""
+    rises, falls = lock.idle_edges(params)
+    edges = loop.dout_edges(params, 0.0, rises[2 * pairs + 4], seed=int(rng.integers(1 << 30)), first_rise=1)
+    high = edges.falls[2:2 + 2 * pairs] - edges.rises[2:2 + 2 * pairs]
+    return float(lock.odd_even_duty(high, np.diff(edges.rises[2:2 * pairs + 3])))
 
 
 def perturbed(params, offset, slope, speed):
@@ -112,10 +120,14 @@ def main(argv):
                   "slope_rel": (1.0, slopes.std(ddof=1) / slopes.mean()),
                   "speed_rel": (1.0, speed.std(ddof=1))}
 
-        # guard band: repeat the count on the typical part, noise and clock phase random
+        # guard band: three times the rms of the count's own error at zero input, the worst over the
+        # idle-period sweep at any corner with the dither running, and of the input noise over the
+        # 256 periods, from exact edges of the typical part
         typical = next((p for p in corners if p.corner == "typical"), corners[0])
-        repeat = np.array([readings(typical, rng)["duty_zero_pct"] for _ in range(40)])
-        guard_pp = 3 * repeat.std(ddof=1)
+        count_error = {p.corner: lock.worst(p) for p in corners}
+        worst_count = max(error for error, _ in count_error.values())
+        repeat = np.array([noise_duty(typical, rng) for _ in range(40)]) * 100
+        guard_pp = 3 * math.hypot(worst_count, repeat.std(ddof=1))
         slope_min = min(slope(p) for p in corners) * 100 * 1e-3
         duty_bound = OFFSET_LIMIT * 1e3 * slope_min - guard_pp
 
@@ -179,7 +191,7 @@ def main(argv):
                 transistor["escapes"].append((index, row["offset_mv"], row["duty_zero_pct"]))
             if good and not passed:
                 transistor["overkill"].append((index, row["offset_mv"], row["duty_zero_pct"]))
-    except (loop.ParameterError, ValueError, OSError, dc.WaveformError) as error:
+    except (loop.ParameterError, lock.LockError, ValueError, OSError, dc.WaveformError) as error:
         print(f"procedure: {error}", file=sys.stderr)
         return 1
 
@@ -196,10 +208,14 @@ def main(argv):
              "",
              "Guard band", "----------", "",
              f"The smallest slope of duty against input over the corners is {slope_min:.4f} %/mV, so 6 mV",
-             f"is {OFFSET_LIMIT * 1e3 * slope_min:.3f} pp of duty. The count of 256 periods at 64 MHz, repeated",
-             f"40 times on the typical part with noise and a random clock phase, scatters by",
-             f"{repeat.std(ddof=1):.4f} pp (one sigma), so the guard band is {guard_pp:.3f} pp and the duty at",
-             f"zero input must lie within 50 -+ {duty_bound:.3f} %.", "",
+             f"is {OFFSET_LIMIT * 1e3 * slope_min:.3f} pp of duty. The 64 MHz count of 256 periods at zero input,",
+             "odd and even periods apart, with the period dither running, errs by at most",
+             f"{worst_count:.4f} pp rms over idle periods from 43 to 107 timer cycles ("
+             + ", ".join(f"{name} {error:.4f} pp at {cycles:.2f} cycles" for name, (error, cycles) in count_error.items())
+             + ").",
+             f"The input noise scatters the duty of 256 periods by {repeat.std(ddof=1):.4f} pp (one sigma, 40 runs of",
+             f"the typical part). The guard band is three times their root sum square, {guard_pp:.3f} pp, and",
+             f"the duty at zero input must lie within 50 -+ {duty_bound:.3f} %.", "",
              "Spreads", "-------", "",
              f"Offset {spread['offset_mv'][0]:+.3f} mV mean and {spread['offset_mv'][1]:.3f} mV sigma and slope",
              f"{spread['slope_rel'][1] * 100:.2f} % sigma from {len(offsets)} offset samples (extracted core,",

@@ -71,9 +71,13 @@ def record(params, seed=1, tone=1e3, amplitude_dbfs=-6.0, cycles=64, pairs=1, ra
     counts = timer.windows(starts, ends, pairs)
     if len(counts) < 100:
         raise ValueError(f"only {len(counts)} timer windows in the record")
-    highs = np.array([c[0] for c in counts], float)
-    periods = np.array([c[1] for c in counts], float)
-    bounds = starts[: len(counts) * 2 * pairs + 1: 2 * pairs]
+    firsts = timer.firsts(starts, pairs)
+    if np.any(np.diff(firsts) != 2 * pairs):
+        raise ValueError("the timer dropped a stalled window in the record")
+    # the odd and even mean as each window's duty, held over the window's whole length
+    periods = np.array([c[1] + c[3] for c in counts], float)
+    highs = np.array([timer.duty(c) for c in counts]) * periods
+    bounds = starts[np.append(firsts, firsts[-1] + 2 * pairs)]
     duty = reconstruct(bounds[:-1], highs, periods, timer.to_ps(1 / rate))
     # the record from the settled start, a whole number of tone cycles
     first = int(math.ceil((settle * 1e12 - bounds[0] * period_ps) / timer.to_ps(1 / rate)))

@@ -7,6 +7,8 @@ import numpy as np
 CLOCK_PERIOD = 15.625e-9
 WIDTH = 24
 FULL = (1 << WIDTH) - 1
+# the RTL's default STALL_CYCLES
+STALL_CYCLES = 1024
 
 
 class TimerError(ValueError):
@@ -102,27 +104,79 @@ def sampled(times, levels, period_ps, first_ps):
     return starts, ends
 
 
-def windows(rises, ends, pairs):
-    """(high_count, period_count) of every closed window of 2 * pairs periods."""
+def _pairs(pairs):
     if isinstance(pairs, bool) or not isinstance(pairs, (int, np.integer)) or not 0 <= pairs <= 255:
         raise TimerError(f"pairs {pairs!r} is not an 8-bit count")
-    span = 2 * int(pairs)
+    return int(pairs)
+
+
+def _stall(stall):
+    if isinstance(stall, bool) or not isinstance(stall, (int, np.integer)) or stall < 1:
+        raise TimerError(f"stall {stall!r} is not a whole number of cycles")
+    return int(stall)
+
+
+def firsts(rises, pairs, stall=STALL_CYCLES):
+    """Index into rises of the first rise of every closed window.
+
+    A gap of more than stall cycles between two rises drops the window that holds it, and the
+    next window starts at the rise that ends the gap.
+    """
+    span = 2 * _pairs(pairs)
+    stall = _stall(stall)
+    rises = np.asarray(rises)
     if span == 0 or len(rises) <= span:
+        return np.zeros(0, dtype=np.int64)
+
+    # runs of rises without a stall
+    breaks = np.nonzero(np.diff(rises) > stall)[0] + 1
+    run_starts = np.concatenate(([0], breaks))
+    run_stops = np.concatenate((breaks, [len(rises)]))
+    found = [start + np.arange((stop - start - 1) // span) * span
+             for start, stop in zip(run_starts, run_stops)]
+    return np.concatenate(found).astype(np.int64)
+
+
+def windows(rises, ends, pairs, stall=STALL_CYCLES):
+    """(high_odd, period_odd, high_even, period_even) of every closed window of 2 * pairs periods.
+
+    The odd periods are the 1st, 3rd, ... of a window, the even ones the 2nd, 4th, ...
+    """
+    first = firsts(rises, pairs, stall)
+    if len(first) == 0:
         return []
-    closed = (len(rises) - 1) // span
-    bounds = np.arange(closed + 1) * span
-    high = np.concatenate(([0], np.cumsum(ends[:bounds[-1]] - rises[:bounds[-1]])))
-    high_counts = np.minimum(np.diff(high[bounds]), FULL)
-    period_counts = np.minimum(np.diff(rises[bounds]), FULL)
-    return [(int(h), int(p)) for h, p in zip(high_counts, period_counts)]
+    rises = np.asarray(rises, dtype=np.int64)
+    ends = np.asarray(ends, dtype=np.int64)
+    index = first[:, None] + np.arange(2 * pairs)
+    high = ends[index] - rises[index]
+    period = rises[index + 1] - rises[index]
+    found = [np.minimum(part.sum(axis=1), FULL)
+             for part in (high[:, 0::2], period[:, 0::2], high[:, 1::2], period[:, 1::2])]
+    return [tuple(int(value) for value in row) for row in zip(*found)]
 
 
-def counts(rises, falls, pairs, period=CLOCK_PERIOD, first_edge=0.0):
-    """The timer's (high_count, period_count) of every closed window, for edges in seconds."""
+def duty(window):
+    """Duty of a window as the mean of its odd and its even ratio of high time to period.
+
+    The duty that alternates from one period to the next cancels exactly in this mean, where it
+    leaves an error of about e^2 * x / (1 - x^2) in the ratio over whole pairs.
+    """
+    try:
+        high_odd, period_odd, high_even, period_even = (int(value) for value in window)
+    except (TypeError, ValueError):
+        raise TimerError(f"a window must hold four counts, got {window!r}") from None
+    for high, period in ((high_odd, period_odd), (high_even, period_even)):
+        if not 0 < period < FULL or not 0 <= high <= period:
+            raise TimerError(f"high {high} and period {period} form no duty")
+    return (high_odd / period_odd + high_even / period_even) / 2
+
+
+def counts(rises, falls, pairs, period=CLOCK_PERIOD, first_edge=0.0, stall=STALL_CYCLES):
+    """The timer's four counts of every closed window, for edges in seconds."""
     period_ps, first_ps = _clock(period, first_edge)
     times, levels = edge_list(rises, falls, period, first_edge)
     starts, ends = sampled(times, levels, period_ps, first_ps)
-    return windows(starts, ends, pairs)
+    return windows(starts, ends, pairs, stall)
 
 
 def write_edges(path, rises, falls, period=CLOCK_PERIOD, first_edge=0.0):
@@ -134,9 +188,14 @@ def write_edges(path, rises, falls, period=CLOCK_PERIOD, first_edge=0.0):
 
 
 def write_counts(path, results):
-    """Expected counts for the testbench: high and period, one window a line."""
+    """Expected counts for the testbench: high_odd, period_odd, high_even and period_even, one window a line."""
+    lines = []
+    for window in results:
+        if len(window) != 4:
+            raise TimerError(f"a window must hold four counts, got {window!r}")
+        lines.append(" ".join(str(int(value)) for value in window) + "\n")
     with open(path, "w") as handle:
-        handle.writelines(f"{high} {period}\n" for high, period in results)
+        handle.writelines(lines)
 
 
 def read_edges(path):

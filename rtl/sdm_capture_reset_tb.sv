@@ -14,15 +14,15 @@ module sdm_capture_reset_tb;
     logic             en = 1'b1;
     logic             dout = 1'b0;
     logic [7:0]       pairs = 8'd2;
-    logic [WIDTH-1:0] high_count, period_count;
-    logic             valid;
+    logic [WIDTH-1:0] high_odd, period_odd, high_even, period_even;
+    logic             valid, stall;
 
     sdm_capture #(.WIDTH(WIDTH)) dut (.*);
 
     longint dout_high_ps = 97_000, dout_low_ps = 211_000;
     logic   checking = 1'b0;
     int     samples = 0, unknown = 0, windows = 0, failures = 0;
-    logic [WIDTH-1:0] held_high, held_period;
+    logic [4*WIDTH-1:0] counts, held;
 
     // 64 MHz clock
     initial begin
@@ -51,36 +51,37 @@ module sdm_capture_reset_tb;
             samples++;
             // One call for each output: in Icarus 13, $isunknown of their concatenation was seen to stay
             // true after every bit had become known.
-            if ($isunknown(high_count) || $isunknown(period_count) || $isunknown(valid)) begin
+            if ($isunknown(high_odd) || $isunknown(period_odd) || $isunknown(high_even) || $isunknown(period_even)
+                || $isunknown(valid) || $isunknown(stall)) begin
                 unknown++;
                 if (unknown <= REPORTED)
-                    $display("unknown output at %0t ps: high %b, period %b, valid %b",
-                             $time, high_count, period_count, valid);
+                    $display("unknown output at %0t ps: high %b %b, period %b %b, valid %b, stall %b",
+                             $time, high_odd, high_even, period_odd, period_even, valid, stall);
             end
             if (clk === 1'b1) begin
                 if (valid === 1'b1)
                     windows++;
+                counts = {high_odd, period_odd, high_even, period_even};
                 check_hold();
-                held_high = high_count;
-                held_period = period_count;
+                held = counts;
             end
         end
     end
 
-    // reset clears the outputs, en low clears valid and holds the counts
+    // reset clears the outputs, en low clears valid and stall and holds the counts
     task automatic check_hold();
         logic bad;
         if (!rst_n)
-            bad = high_count !== '0 || period_count !== '0 || valid !== 1'b0;
+            bad = counts !== '0 || valid !== 1'b0 || stall !== 1'b0;
         else if (!en)
-            bad = high_count !== held_high || period_count !== held_period || valid !== 1'b0;
+            bad = counts !== held || valid !== 1'b0 || stall !== 1'b0;
         else
             bad = 1'b0;
         if (bad) begin
             failures++;
             if (failures <= REPORTED)
-                $display("at %0t ps with rst_n %b, en %b: high %0d, period %0d, valid %b, held %0d, %0d",
-                         $time, rst_n, en, high_count, period_count, valid, held_high, held_period);
+                $display("at %0t ps with rst_n %b, en %b: counts %h, valid %b, stall %b, held %h",
+                         $time, rst_n, en, counts, valid, stall, held);
         end
     endtask
 
@@ -137,6 +138,24 @@ module sdm_capture_reset_tb;
         cycles(6);
         rst_n = 1'b1;
         cycles(200);
+
+        // dout stuck low past the stall limit, en low clears stall
+        // dout stays low for 40 us, so stall rises again after en and the first whole window clears it.
+        dout_low_ps = 40_000_000;
+        cycles(1100);
+        if (stall !== 1'b1) begin
+            failures++;
+            $display("stall is %b with dout stuck low at %0t ps", stall, $time);
+        end
+        en = 1'b0;
+        cycles(3);
+        en = 1'b1;
+        dout_low_ps = 211_000;
+        cycles(2600);
+        if (stall !== 1'b0) begin
+            failures++;
+            $display("stall is %b after dout restarted at %0t ps", stall, $time);
+        end
 
         // a faster dout and a short enable pulse
         dout_high_ps = 23_000;

@@ -15,16 +15,19 @@ module sdm_capture_tb;
     logic             en = 1'b1;
     logic             dout = 1'b0;
     logic [7:0]       pairs;
-    logic [WIDTH-1:0] high_count, period_count;
-    logic             valid;
+    logic [WIDTH-1:0] high_odd, period_odd, high_even, period_even;
+    logic             valid, stall;
 
     sdm_capture #(.WIDTH(WIDTH)) dut (.*);
 
+    typedef logic [4*WIDTH-1:0] window_t;
+
     string       edge_file, expected_file;
     longint      first_edge_ps;
-    int          pairs_arg;
-    logic [WIDTH-1:0] expected_high[$], expected_period[$];
-    int          seen = 0, compared = 0, failures = 0;
+    int          pairs_arg, stalls_expected;
+    window_t     expected[$];
+    int          seen = 0, compared = 0, failures = 0, stalls = 0;
+    logic        stall_last = 1'b0;
 
     // settings
     initial begin
@@ -36,6 +39,8 @@ module sdm_capture_tb;
             $fatal(1, "no +first_edge_ps=N");
         if (!$value$plusargs("pairs=%d", pairs_arg))
             $fatal(1, "no +pairs=N");
+        if (!$value$plusargs("stalls=%d", stalls_expected))
+            $fatal(1, "no +stalls=N");
         if (first_edge_ps < 4)
             $fatal(1, "first_edge_ps %0d: the first clock edge must follow the reset pulse at 1 to 2 ps", first_edge_ps);
         if (pairs_arg < 0 || pairs_arg > 255)
@@ -44,37 +49,41 @@ module sdm_capture_tb;
         read_expected();
     end
 
-    // Icarus reads x and z as digits, so a pair must also be known.
-    task automatic read_pair(input int fd, input string file, input string form, inout int line,
-                             output bit found, output logic [63:0] first, output logic [63:0] second);
+    // A line holds exactly count numbers. Icarus reads x and z as digits, so each must also be known.
+    task automatic read_line(input int fd, input string file, input string form, input int count, inout int line,
+                             output bit found, output logic [3:0][63:0] values);
         string text, extra;
         int    fields;
         found = 1'b0;
         if (!$fgets(text, fd))
             return;
         line++;
-        fields = $sscanf(text, "%d %d %s", first, second, extra);
-        if (fields != 2 || $isunknown(first) || $isunknown(second))
+        fields = $sscanf(text, "%d %d %d %d %s", values[0], values[1], values[2], values[3], extra);
+        if (fields != count)
             $fatal(1, "%s:%0d: expected '%s', got %s", file, line, form, text);
+        for (int k = 0; k < count; k++)
+            if ($isunknown(values[k]))
+                $fatal(1, "%s:%0d: expected '%s', got %s", file, line, form, text);
         found = 1'b1;
     endtask
 
     task automatic read_expected();
         int          fd, line;
         bit          found;
-        logic [63:0] high, period;
+        logic [3:0][63:0] values;
         fd = $fopen(expected_file, "r");
         if (fd == 0)
             $fatal(1, "cannot open %s", expected_file);
         line = 0;
         forever begin
-            read_pair(fd, expected_file, "high period", line, found, high, period);
+            read_line(fd, expected_file, "high_odd period_odd high_even period_even", 4, line, found, values);
             if (!found)
                 break;
-            if (high > period || period > FULL)
-                $fatal(1, "%s:%0d: high %0d, period %0d", expected_file, line, high, period);
-            expected_high.push_back(high[WIDTH-1:0]);
-            expected_period.push_back(period[WIDTH-1:0]);
+            if (values[0] > values[1] || values[1] > FULL || values[2] > values[3] || values[3] > FULL)
+                $fatal(1, "%s:%0d: high %0d, period %0d, high %0d, period %0d",
+                       expected_file, line, values[0], values[1], values[2], values[3]);
+            expected.push_back({values[0][WIDTH-1:0], values[1][WIDTH-1:0],
+                                values[2][WIDTH-1:0], values[3][WIDTH-1:0]});
         end
         $fclose(fd);
     endtask
@@ -100,21 +109,21 @@ module sdm_capture_tb;
     initial begin
         int          fd, line;
         bit          found;
-        logic [63:0] at, level;
+        logic [3:0][63:0] values;
         #1;
         fd = $fopen(edge_file, "r");
         if (fd == 0)
             $fatal(1, "cannot open %s", edge_file);
         line = 0;
         forever begin
-            read_pair(fd, edge_file, "ps level", line, found, at, level);
+            read_line(fd, edge_file, "ps level", 2, line, found, values);
             if (!found)
                 break;
-            if (level > 1)
-                $fatal(1, "%s:%0d: level %0d", edge_file, line, level);
-            if (at <= $time)
-                $fatal(1, "%s:%0d: %0d ps is not after the previous edge", edge_file, line, at);
-            #(at - $time) dout = level[0];
+            if (values[1] > 1)
+                $fatal(1, "%s:%0d: level %0d", edge_file, line, values[1]);
+            if (values[0] <= $time)
+                $fatal(1, "%s:%0d: %0d ps is not after the previous edge", edge_file, line, values[0]);
+            #(values[0] - $time) dout = values[1][0];
         end
         $fclose(fd);
         if (line == 0)
@@ -126,33 +135,55 @@ module sdm_capture_tb;
 
     // compare every strobe in order
     always @(negedge clk) begin
-        if ($isunknown(valid)) begin
+        window_t found, wanted;
+        found = {high_odd, period_odd, high_even, period_even};
+        if ($isunknown(valid) || $isunknown(stall)) begin
             failures++;
             if (failures <= REPORTED)
-                $display("valid is unknown at %0t ps", $time);
-        end else if (valid) begin
-            if (seen < expected_high.size()) begin
-                compared++;
-                if (high_count !== expected_high[seen] || period_count !== expected_period[seen]) begin
-                    failures++;
-                    if (failures <= REPORTED)
-                        $display("window %0d at %0t ps: high %0d, period %0d, expected %0d, %0d",
-                                 seen, $time, high_count, period_count, expected_high[seen], expected_period[seen]);
-                end
-            end else begin
+                $display("valid %b, stall %b at %0t ps", valid, stall, $time);
+        end else begin
+            if (stall && !stall_last)
+                stalls++;
+            stall_last = stall;
+            if (valid && stall) begin
                 failures++;
                 if (failures <= REPORTED)
-                    $display("window %0d at %0t ps: high %0d, period %0d, none expected",
-                             seen, $time, high_count, period_count);
+                    $display("window %0d at %0t ps is strobed while stall is set", seen, $time);
             end
-            seen++;
+            if (valid) begin
+                if (seen < expected.size()) begin
+                    compared++;
+                    wanted = expected[seen];
+                    if (found !== wanted) begin
+                        failures++;
+                        if (failures <= REPORTED)
+                            $display("window %0d at %0t ps: %0d %0d %0d %0d, expected %0d %0d %0d %0d", seen, $time,
+                                     high_odd, period_odd, high_even, period_even, wanted[4*WIDTH-1-:WIDTH],
+                                     wanted[3*WIDTH-1-:WIDTH], wanted[2*WIDTH-1-:WIDTH], wanted[WIDTH-1:0]);
+                    end
+                end else begin
+                    failures++;
+                    if (failures <= REPORTED)
+                        $display("window %0d at %0t ps: %0d %0d %0d %0d, none expected", seen, $time,
+                                 high_odd, period_odd, high_even, period_even);
+                end
+                seen++;
+            end
         end
     end
 
     task automatic report();
-        if (seen < expected_high.size()) begin
-            $display("%0d of %0d expected windows never came", expected_high.size() - seen, expected_high.size());
-            failures += expected_high.size() - seen;
+        if (seen < expected.size()) begin
+            $display("%0d of %0d expected windows never came", expected.size() - seen, expected.size());
+            failures += expected.size() - seen;
+        end
+        if (stalls != stalls_expected) begin
+            $display("stall rose %0d times, expected %0d", stalls, stalls_expected);
+            failures++;
+        end
+        if (stall_last) begin
+            $display("stall is still set at the end");
+            failures++;
         end
         // A run that compared nothing has checked nothing and is counted as a failure.
         if (compared == 0) begin

@@ -272,3 +272,75 @@ def test_schedule_reads_deck_params(tmp_path):
         post.need(values, "t_stop")
     with pytest.raises(dc.WaveformError):
         post.schedule(str(tmp_path / "absent"))
+
+
+def test_alternation_known_answer_both_orders():
+    periods = dc.Periods([0, 1, 2, 3], [0.52, 0.48, 0.52, 0.48], [1.0, 1.0, 1.0, 1.0])
+    assert dc.alternation(periods) == pytest.approx(0.04)
+    swapped = dc.Periods([0, 1, 2, 3], [0.48, 0.52, 0.48, 0.52], [1.0, 1.0, 1.0, 1.0])
+    assert dc.alternation(swapped) == pytest.approx(0.04)
+
+
+def test_alternation_needs_whole_pairs():
+    with pytest.raises(dc.WaveformError):
+        dc.alternation(dc.Periods([0, 1, 2], [0.5, 0.5, 0.5], [1.0, 1.0, 1.0]))
+
+
+def test_hysteresis_known_answer():
+    # two periods of 1 us, high for the first 0.4 us; vx at -0.25 V while high, +0.25 V while low,
+    # and 10 mV more each way in the second period
+    time = np.linspace(0, 2e-6, 2001)
+    first = time < 1e-6
+    high = (time % 1e-6) < 0.4e-6
+    vx = np.where(high, -0.25, 0.25) + np.where(first, 0.0, np.where(high, -0.01, 0.01))
+    periods = dc.Periods([0.0, 1e-6], [0.4e-6, 0.4e-6], [1e-6, 1e-6])
+    gap = dc.hysteresis(periods, time, vx)
+    assert gap == pytest.approx([0.5, 0.52], abs=1e-9)
+
+
+def test_hysteresis_of_no_period_fails():
+    with pytest.raises(dc.WaveformError):
+        dc.hysteresis(dc.Periods([], [], []), np.array([0.0, 1.0]), np.zeros(2))
+
+
+def ramps(rises, highs, lengths, up, down, start_level, step=0.0, sample=1e-9):
+    """vc of a loop with straight ramps: down at `down` V/s while high, up at `up` V/s while low.
+
+    step is added to vc at the last rise, as a threshold step does."""
+    time = np.arange(rises[0], rises[-1] + lengths[-1] + 10e-9, sample)
+    vc = np.full_like(time, start_level)
+    level = start_level
+    for rise, high, length in zip(rises, highs, lengths):
+        inside = (time >= rise) & (time < rise + length)
+        t = time[inside] - rise
+        vc[inside] = level + np.where(t < high, -down * t, -down * high + up * (t - high))
+        level = level - down * high + up * (length - high)
+    vc[time >= rises[-1] + lengths[-1]] = level + step
+    return time, vc
+
+
+def test_steady_duty_known_answer():
+    # 1 us periods high for 0.3 us: up 0.6 V/us charges what down 1.4 V/us takes, duty 0.3
+    rises = [0.0, 1e-6, 2e-6, 3e-6]
+    periods = dc.Periods(rises, [0.3e-6] * 4, [1e-6] * 4)
+    time, vc = ramps(rises, [0.3e-6] * 4, [1e-6] * 4, 0.6e6, 1.4e6, 0.2)
+    assert dc.steady_duty(periods, time, vc) == pytest.approx(0.3, abs=1e-4)
+
+
+def test_steady_duty_takes_out_a_threshold_step():
+    # the last high part 20 ns longer with vc ending 28 mV lower, as a lower threshold step does
+    rises = [0.0, 1e-6, 2e-6, 3e-6]
+    highs = [0.3e-6, 0.3e-6, 0.3e-6, 0.32e-6]
+    lengths = [1e-6, 1e-6, 1e-6, 1e-6]
+    periods = dc.Periods(rises, highs, lengths)
+    time, vc = ramps(rises, highs, lengths, 0.6e6, 1.4e6, 0.2)
+    assert periods.duty == pytest.approx(0.305)
+    assert dc.steady_duty(periods, time, vc) == pytest.approx(0.3, abs=2e-4)
+
+
+def test_steady_duty_refuses_inverted_ramps():
+    rises = [0.0, 1e-6]
+    periods = dc.Periods(rises, [0.3e-6] * 2, [1e-6] * 2)
+    time, vc = ramps(rises, [0.3e-6] * 2, [1e-6] * 2, 0.6e6, 1.4e6, 0.2)
+    with pytest.raises(dc.WaveformError):
+        dc.steady_duty(periods, time, -vc)

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -22,8 +23,15 @@ def programs(tmp_path_factory):
     return logic.build(tmp_path_factory.mktemp("logic"))
 
 
-def arguments(edges, expected, first_edge_ps, pairs):
-    return [f"+edges={edges}", f"+expected={expected}", f"+first_edge_ps={first_edge_ps}", f"+pairs={pairs}"]
+def arguments(edges, expected, first_edge_ps, pairs, stalls=0):
+    return [f"+edges={edges}", f"+expected={expected}", f"+first_edge_ps={first_edge_ps}", f"+pairs={pairs}",
+            f"+stalls={stalls}"]
+
+
+def square(high_cycles, period_cycles, start=100_000):
+    """rises and falls in seconds of whole-cycle periods, given high time and length of each."""
+    rises = start + np.concatenate(([0], np.cumsum(period_cycles[:-1]))) * P
+    return rises * 1e-12, (rises + np.asarray(high_cycles) * P) * 1e-12
 
 
 # result lines
@@ -67,19 +75,41 @@ def test_glitchy_dout_matches_the_model(programs, tmp_path, seed):
     assert result == {"failures": 0, "windows": len(expected)}
 
 
-def test_wrong_expectation_fails(programs, tmp_path):
+def test_alternating_square_wave_to_the_cycle(programs, tmp_path):
+    # odd periods 168 high of 192 cycles, even ones 84 of 112
+    result = logic.simulate(programs[logic.BENCH],
+                            arguments(CASES / "capture_alternating.edges", CASES / "capture_alternating.expected", 4, 2),
+                            tmp_path / "run.log", RESULT)
+    assert result == {"failures": 0, "windows": 2}
+
+
+@pytest.mark.parametrize("text", [
+    "32 128 32 128\n32 128 32 129\n",
+    "32 128 32 128\n32 128 33 128\n",
+    "32 128 32 128\n32 129 32 128\n",
+    "32 128 32 128\n31 128 32 128\n",
+])
+def test_wrong_expectation_fails(programs, tmp_path, text):
     rises, falls = timer.read_edges(CASES / "capture_quarter_duty.edges")
     timer.write_edges(tmp_path / "edges", rises, falls, first_edge=4e-12)
-    (tmp_path / "expected").write_text("64 256\n64 257\n")
+    (tmp_path / "expected").write_text(text)
     result = logic.simulate(programs[logic.BENCH], arguments(tmp_path / "edges", tmp_path / "expected", 4, 2),
                             tmp_path / "run.log", RESULT)
     assert result == {"failures": 1, "windows": 2}
 
 
+def test_odd_and_even_swapped_fail(programs, tmp_path):
+    (tmp_path / "expected").write_text("168 224 336 384\n168 224 336 384\n")
+    result = logic.simulate(programs[logic.BENCH],
+                            arguments(CASES / "capture_alternating.edges", tmp_path / "expected", 4, 2),
+                            tmp_path / "run.log", RESULT)
+    assert result == {"failures": 2, "windows": 2}
+
+
 def test_missing_and_extra_windows_fail(programs, tmp_path):
     rises, falls = timer.read_edges(CASES / "capture_quarter_duty.edges")
     timer.write_edges(tmp_path / "edges", rises, falls, first_edge=4e-12)
-    for text, failures in (("64 256\n", 1), ("64 256\n64 256\n64 256\n", 1)):
+    for text, failures in (("32 128 32 128\n", 1), ("32 128 32 128\n" * 3, 1)):
         (tmp_path / "expected").write_text(text)
         result = logic.simulate(programs[logic.BENCH], arguments(tmp_path / "edges", tmp_path / "expected", 4, 2),
                                 tmp_path / "run.log", RESULT)
@@ -101,6 +131,7 @@ def test_nothing_compared_is_no_pass(programs, tmp_path):
     ("capture_quarter_duty.edges", "capture_garbled.expected"),
     ("capture_unknown_level.edges", "capture_quarter_duty.expected"),
     ("capture_quarter_duty.edges", "capture_extra_field.expected"),
+    ("capture_quarter_duty.edges", "capture_two_counts.expected"),
     ("absent.edges", "capture_quarter_duty.expected"),
 ])
 def test_garbled_input_stops_the_testbench(programs, tmp_path, edges, expected):
@@ -113,6 +144,56 @@ def test_missing_plusarg_stops_the_testbench(programs, tmp_path):
     with pytest.raises(logic.BenchError):
         logic.simulate(programs[logic.BENCH], [f"+edges={CASES / 'capture_quarter_duty.edges'}"],
                        tmp_path / "run.log", RESULT)
+    full = arguments(CASES / "capture_quarter_duty.edges", CASES / "capture_quarter_duty.expected", 4, 2)
+    with pytest.raises(logic.BenchError):
+        logic.simulate(programs[logic.BENCH], full[:-1], tmp_path / "run.log", RESULT)
+
+
+# stall
+
+def test_stall_limit_matches_the_model():
+    match = re.search(r"parameter int STALL_CYCLES = (\d+)", logic.RTL.read_text())
+    assert match and int(match.group(1)) == timer.STALL_CYCLES
+
+
+@pytest.mark.parametrize("longest, stalls", [(timer.STALL_CYCLES, 0), (timer.STALL_CYCLES + 1, 1)])
+def test_stall_limit_to_the_cycle(programs, tmp_path, longest, stalls):
+    # the 6th period lasts longest cycles, high for 20 of them
+    periods = np.full(16, 64)
+    periods[5] = longest
+    rises, falls = square(np.full(16, 20), periods)
+    expected = timer.counts(rises, falls, 1, first_edge=4e-12)
+    assert len(expected) == 7 - stalls
+    timer.write_edges(tmp_path / "edges", rises, falls, first_edge=4e-12)
+    timer.write_counts(tmp_path / "expected", expected)
+    for told, failures in ((stalls, 0), (1 - stalls, 1)):
+        result = logic.simulate(programs[logic.BENCH],
+                                arguments(tmp_path / "edges", tmp_path / "expected", 4, 1, told),
+                                tmp_path / "run.log", RESULT)
+        assert result == {"failures": failures, "windows": len(expected)}
+
+
+@pytest.mark.parametrize("level", ["high", "low"])
+def test_stuck_window_is_not_presented(programs, tmp_path, level):
+    # against the windows of a count without the stall, which keeps the stuck window, the RTL fails
+    periods = np.full(16, 64)
+    periods[5] = 3000
+    highs = np.full(16, 20)
+    if level == "high":
+        highs[5] = 2990
+    rises, falls = square(highs, periods)
+    kept = timer.counts(rises, falls, 1, first_edge=4e-12)
+    unstalled = timer.counts(rises, falls, 1, first_edge=4e-12, stall=1 << 20)
+    assert len(unstalled) == len(kept) + 1
+    timer.write_edges(tmp_path / "edges", rises, falls, first_edge=4e-12)
+    found = []
+    for expected in (kept, unstalled):
+        timer.write_counts(tmp_path / "expected", expected)
+        found.append(logic.simulate(programs[logic.BENCH],
+                                    arguments(tmp_path / "edges", tmp_path / "expected", 4, 1, 1),
+                                    tmp_path / "run.log", RESULT)["failures"])
+    assert found[0] == 0
+    assert found[1] > 0
 
 
 def test_reset_bench_is_clean(programs, tmp_path):
@@ -152,7 +233,7 @@ def test_clean_copy_passes(tmp_path):
     figures = bench_on_copy(tmp_path)
     assert figures["failures"] == 0
     assert figures["unknown_outputs"] == 0
-    assert figures["cases"] >= 18
+    assert figures["cases"] >= 27
     assert figures["windows"] > 1000
 
 

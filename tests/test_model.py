@@ -228,3 +228,133 @@ def test_tester_count_reads_the_duty():
     expected_duty, expected_freq = loop.duty_and_frequency(ideal(), 0.1)
     assert duty == pytest.approx(expected_duty, abs=2 / (64 * 64))
     assert freq == pytest.approx(expected_freq, rel=1e-3)
+
+
+def test_trip_levels_are_taken_back_to_the_reset_code():
+    wave, ramps = synthetic_ramps(0.23, 6e-9)
+    upper, lower, static = blocks.trip_tables(wave, ramps, 0.0, C_INT, np.array([1.0, 1.1]))
+    # rise 1 meets the reset code; the fall after it meets code 1, whose factor is 1.1
+    assert upper.level[0] == pytest.approx(0.23, abs=1e-4)
+    assert lower.level[0] == pytest.approx(-0.23 / 1.1, abs=1e-4)
+    assert static["thr_lo"] == pytest.approx(-0.25 / 1.1)
+
+
+def test_ramp_efficiency_known_answer():
+    wave, ramps = synthetic_ramps(0.23, 6e-9)
+    plain, _, _ = blocks.trip_tables(wave, ramps, 0.0, C_INT)
+    assert plain.efficiency[0] == pytest.approx(1.0, abs=1e-3)
+    wave["i(vramp)"] = wave["i(vramp)"] * 0.97
+    weak, lower, _ = blocks.trip_tables(wave, ramps, 0.0, C_INT)
+    assert weak.efficiency[0] == pytest.approx(0.97, abs=1e-3)
+    assert lower.efficiency[0] == pytest.approx(0.97, abs=1e-3)
+
+
+def test_weak_ramp_current_lengthens_the_period():
+    params = ideal()
+    _, base = loop.duty_and_frequency(params, 0.0)
+    params.upper.efficiency = np.full(2, 0.98)
+    params.lower.efficiency = np.full(2, 0.98)
+    _, weak = loop.duty_and_frequency(params, 0.0)
+    assert weak == pytest.approx(base * 0.98, rel=1e-9)
+
+
+def test_pair_count_bends_the_transfer_under_an_offset_alternation():
+    inputs = [-0.2 + 0.05 * k for k in range(9)]
+    slope = 14e-6 / (2 * 4e-6)
+    pooled, separate = loop.transfer_with_alternation(slope, 0.1, inputs)
+    x = 14e-6 * 0.15 / 4e-6
+    # e^2 x / (1 - x^2) on the pair count, none on the odd and even counts
+    assert pooled[7] - separate[7] == pytest.approx(0.01 * x / (1 - x * x), rel=0.05)
+    assert separate[7] == pytest.approx(0.5 + x / 2, abs=1e-9)
+    assert pooled[1] - separate[1] == pytest.approx(-(0.01 * x / (1 - x * x)), rel=0.05)
+
+
+def test_odd_even_counts_bend_the_transfer_under_a_gain_alternation():
+    inputs = [-0.2 + 0.05 * k for k in range(9)]
+    slope = 14e-6 / (2 * 4e-6)
+    pooled, separate = loop.transfer_with_alternation(slope, 0.1, inputs, form="gain")
+    x = 14e-6 * 0.15 / 4e-6
+    up, down = (1 + x) * np.array([1.1, 0.9]), (1 - x) * np.array([0.9, 1.1])
+    assert pooled[7] == pytest.approx(0.5 + x / 2, abs=1e-9)
+    assert separate[7] == pytest.approx(np.mean(up / (up + down)), abs=1e-9)
+
+
+def test_unknown_alternation_form_fails():
+    with pytest.raises(loop.ParameterError):
+        loop.transfer_with_alternation(1.75, 0.05, [0.0], form="square")
+
+
+# dither's sequence from R1's levels
+
+def register_codes(state, pairs, taps=(5, 9)):
+    """Codes of a shift register with stages 1 to 9 (stage 1 newest) fed by the XOR of two taps."""
+    stages, codes = list(state), []
+    for _ in range(pairs):
+        codes.append(sum(bit << k for k, bit in enumerate(stages[:5])))
+        stages = [stages[taps[0] - 1] ^ stages[taps[1] - 1]] + stages[:8]
+    return np.array(codes)
+
+
+def r1_levels():
+    return 25.9e3 + 1 / (1 / 4.5e3 + np.arange(32) / 31 / 9e3)
+
+
+def test_dither_cycle_from_72_pairs():
+    seen = register_codes([1, 0, 1, 0, 0, 0, 1, 1, 1], 72)
+    codes, levels = blocks.dither_codes(r1_levels()[seen])
+    assert list(codes) == list(seen)
+    assert levels == pytest.approx(r1_levels())
+    stream = blocks.code_bits(codes)
+    taps = blocks.recurrence(stream)
+    assert list(taps) == [0, 0, 0, 0, 1, 0, 0, 0, 1]
+    cycle = blocks.cycle_codes(stream[:len(taps)], taps)
+    assert len(cycle) == 511
+    assert list(cycle) == list(register_codes([1, 0, 1, 0, 0, 0, 1, 1, 1], 511))
+
+
+def test_dither_with_a_level_missing_fails():
+    seen = register_codes([1, 0, 1, 0, 0, 0, 1, 1, 1], 72)
+    values = r1_levels()[seen]
+    values[seen == 7] = r1_levels()[8]
+    with pytest.raises(blocks.BlockError):
+        blocks.dither_codes(values)
+
+
+def test_dither_that_does_not_shift_fails():
+    codes = register_codes([1, 0, 1, 0, 0, 0, 1, 1, 1], 72)
+    codes[10], codes[11] = codes[11], codes[10]
+    with pytest.raises(blocks.BlockError):
+        blocks.code_bits(codes)
+
+
+def test_locked_register_gives_a_short_recurrence():
+    # both XOR inputs from stage 9: zeros shift in and the register ends at zero
+    codes = register_codes([1, 0, 1, 0, 0, 0, 1, 1, 1], 72, taps=(9, 9))
+    stream = blocks.code_bits(codes)
+    taps = blocks.recurrence(stream)
+    with pytest.raises(blocks.BlockError):
+        blocks.cycle_codes(stream[:len(taps)], taps)
+
+
+def test_dither_nodeset_follows_the_reset_devices(tmp_path):
+    netlist_file = tmp_path / "dither.sp"
+    netlist_file.write_text("xrs1 s1 en_ab vss vss sg13_hv_nmos w=0.6u l=0.45u\n"
+                            "xrs2 s2 en_a avdd avdd sg13_hv_pmos w=0.6u l=0.45u\n")
+
+    class Corner:
+        vdd = 3.0
+
+    line = blocks.dither_nodeset(Corner(), str(netlist_file))
+    assert "v(xdut.xdither.q1)=3 " in line and "v(xdut.xdither.s1)=0 " in line
+    assert "v(xdut.xdither.q2)=0 " in line and "v(xdut.xdither.m2)=3 " in line
+
+
+def test_dither_nodeset_without_reset_devices_fails(tmp_path):
+    netlist_file = tmp_path / "dither.sp"
+    netlist_file.write_text("xrs2 s2 en_a avdd avdd sg13_hv_pmos w=0.6u l=0.45u\n")
+
+    class Corner:
+        vdd = 3.0
+
+    with pytest.raises(blocks.BlockError):
+        blocks.dither_nodeset(Corner(), str(netlist_file))

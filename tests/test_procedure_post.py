@@ -96,12 +96,18 @@ def run(tmp_path, monkeypatch):
 
 
 def post_run(capsys):
+    code, figures, _ = post_run_with_errors(capsys)
+    return code, figures
+
+
+def post_run_with_errors(capsys):
     code = post.main(["post.py", "procedure"])
     figures = {}
-    for line in capsys.readouterr().out.splitlines():
+    output = capsys.readouterr()
+    for line in output.out.splitlines():
         name, value = line.split(" = ")
         figures[name] = float(value)
-    return code, figures
+    return code, figures, output.err
 
 
 # known answers
@@ -129,6 +135,7 @@ def test_known_readings(run, capsys):
     assert periods >= 3
     assert figures["mode01_periods"] == periods
     assert figures["failed_steps"] == 0
+    assert all(figures[f"step_{step}_failed"] == 0 for step in post.STEPS)
 
 
 def test_limits_are_printed_beside_their_readings(run, capsys):
@@ -180,6 +187,42 @@ def test_two_failed_readings_are_two_steps(run, capsys):
     code, figures = post_run(capsys)
     assert code == 0
     assert figures["failed_steps"] == 2
+
+
+def test_two_failed_readings_of_one_step_are_one_step(run, capsys):
+    folder, values = run
+    write(folder / "wave.txt", sequence_wave(values, zero=(0.515, 0.535), period=0.5e-6))
+    code, figures, errors = post_run_with_errors(capsys)
+    assert code == 0
+    assert figures["duty_zero_pct"] == pytest.approx(52.5, abs=1e-3)
+    assert figures["freq_mhz"] == pytest.approx(2.0, rel=1e-4)
+    assert figures["failed_steps"] == 1
+    assert figures["step_offset_failed"] == 1
+    assert "failed steps offset\n" in errors
+
+
+# the step with two failed readings comes first in one case and last in the other
+@pytest.mark.parametrize("change, steps", [
+    ({"zero": (0.515, 0.535), "period": 0.5e-6, "mode01": None}, ["offset", "mode01"]),
+    ({"drawn": (1.5e-6, 0.1e-6, 0.0), "zero": (0.515, 0.535), "period": 0.5e-6}, ["disabled", "offset"]),
+    ({"levels": (0.260, -0.240, -0.470, 0.480)}, ["thresholds", "swing"]),
+])
+def test_failed_steps_are_counted_and_named(run, capsys, change, steps):
+    folder, values = run
+    write(folder / "wave.txt", sequence_wave(values, **change))
+    code, figures, errors = post_run_with_errors(capsys)
+    assert code == 0
+    assert figures["failed_steps"] == 2
+    for step in post.STEPS:
+        assert figures[f"step_{step}_failed"] == (step in steps)
+    assert f"failed steps {', '.join(steps)}\n" in errors
+
+
+def test_passing_run_names_no_step(run, capsys):
+    folder, values = run
+    write(folder / "wave.txt", sequence_wave(values))
+    _, _, errors = post_run_with_errors(capsys)
+    assert "failed steps" not in errors
 
 
 # checks that can't run
@@ -266,3 +309,8 @@ def test_deck_steps_in_order(tmp_path):
     assert len(tran) == 1
     assert post.spice_number(tran[0][2]) == pytest.approx(v["t_stop"])
     assert post.spice_number(tran[0][4]) <= 1e-9
+
+
+def test_mode01_is_counted_over_the_testers_window(tmp_path):
+    v = deck_schedule(tmp_path)
+    assert v["t_stop"] - v["t_vc"] - v["t_off"] == pytest.approx(50e-6)

@@ -41,7 +41,7 @@ number of periods.
 | avdd | supply | 3.0 to 3.6 V | analog supply |
 | dvdd | supply | 1.08 to 1.32 V | core supply for dout and the control inputs |
 | vss | ground | 0 V | common ground |
-| inp, inn | input | avdd | differential input, ±200 mV, common mode avdd/2 ± 0.1 V |
+| inp, inn | input | avdd | differential input, ±200 mV, common mode avdd/2 − 0.4 V to avdd/2 + 0.25 V |
 | iref | input | avdd | 5 µA reference current sunk into the bias bank |
 | en | input | dvdd | enable, high active; low turns every current off, clamps vc, resets the phase and holds dout low |
 | tsel1, tsel0 | input | dvdd | static test select: 00 off, 01 vc, 10 vx, 11 vo; changed only while en is low |
@@ -140,29 +140,65 @@ doc/procedure_results.rst, and `make datasheet` draws the plots in doc/plots/.
 
 ## Capture logic
 
-rtl/sdm_capture.sv is the microcontroller's side: it synchronises dout into a 64 MHz clock and
-counts the high time and the period over 2·pairs periods, so a window always holds whole pairs.
+rtl/sdm_capture.sv is the microcontroller's side. It synchronises dout into a 64 MHz clock and
+counts the high time and the period over windows of 2·pairs periods. Windows are contiguous and
+always hold whole pairs. The odd periods of a window (1st, 3rd, ...) are counted apart from the
+even ones (2nd, 4th, ...), and software forms the duty as the mean of the two ratios:
+
+    D = (high_odd / period_odd + high_even / period_even) / 2
+
+model/timer.py's `duty()` does the same. OTA1's swapped mirrors make the duty alternate from one
+period to the next. If it alternates as (1 + x ± e)/2, with x the normalised input and e up to
+about 0.05 in the main range, the mean is exact. The ratio over a pair instead weights each period
+by its length T0/(1 − (x ± e)²) and reads about e²·x/(1 − x²) high, 0.3 pp at x = 0.7 and
+e = 0.047. Note that the model's own alternation (model/loop.py) scales both of OTA1's currents by
+1 ± a instead. For that form the ratio over a pair is the exact one, and the mean reads
+(1 + x)/2 · (1 − x·a²)/(1 − x²·a²), which is 0.16 pp low at +200 mV with a = 0.1.
+tests/test_timer.py holds both cases.
 
 | Port | Width | Direction | Description |
 |---|---|---|---|
 | clk | 1 | input | 64 MHz |
 | rst_n | 1 | input | asynchronous reset, low active |
-| en | 1 | input | counting enabled; low closes the window and clears valid |
+| en | 1 | input | counting enabled; low closes the window and clears valid and stall |
 | dout | 1 | input | the modulator's output, asynchronous |
 | pairs | 8 | input | pairs of periods a window, latched at each window's start; 0 stops counting |
-| high_count | 24 | output | clock cycles with dout high in the last window |
-| period_count | 24 | output | clock cycles in the last window |
-| valid | 1 | output | one-cycle strobe when both counts are updated |
+| high_odd | 24 | output | clock cycles with dout high in the odd periods of the last window |
+| period_odd | 24 | output | clock cycles in the odd periods of the last window |
+| high_even | 24 | output | clock cycles with dout high in the even periods of the last window |
+| period_even | 24 | output | clock cycles in the even periods of the last window |
+| valid | 1 | output | one-cycle strobe when the four counts are updated |
+| stall | 1 | output | dout has not risen for STALL_CYCLES, held until the next whole window closes |
+
+Each count saturates at 2^WIDTH − 1, which at the default 24 bits a window can reach only
+through periods longer than the stall limit, so no valid window is ever saturated.
+
+stall is set when dout has not risen for STALL_CYCLES clock cycles, a parameter of 1024 cycles
+(16 µs). The longest legitimate period is the idle period at the slowest corner (1/0.6 MHz),
+stretched by 1/(1 − x²) at full scale with x up to about 0.8, plus up to 5 µs of over-range
+recovery, which comes to 9.6 µs. The window that holds the stall is dropped and is never strobed
+valid, and counting restarts at the next rise of dout. stall stays set until the next whole
+window closes, and it is cleared in the cycle in which that window's valid is strobed. A loop
+that the tester freezes with ±0.45 V also sets stall.
+
+A pulse on dout shorter than one clock cycle is dropped if it falls between two clock edges. If it
+straddles a clock edge, it is seen as a period of its own, and the two windows around it then
+hold an odd number of the modulator's periods, which the count cannot tell.
 
 benches/logic.py writes dout edges from the model (−200, −150, 0, +150 and +200 mV DC and a
 1 kHz sine, with the duty alternating by 2 pp from period to period) and runs
-rtl/sdm_capture_tb.sv in Icarus on each, at pairs 1, 2 and 8 and at differing clock phases. The
-testbench compares every window with the model's timer count and prints `failures`.
-rtl/sdm_capture_reset_tb.sv checks every output for X or Z from the first reset on and prints
-`unknown_outputs`. flow/run.py runs the stock OpenROAD flow at `$FLOW_HOME` for ihp-sg13g2 at
-64 MHz with the slow and fast Liberty, then times the routed block at each corner alone with a
-5 % derate and the extracted parasitics, and prints `violations`, `setup_slack_ns` and
-`hold_slack_ns`.
+rtl/sdm_capture_tb.sv in Icarus on each, at pairs 1, 2 and 8 and at differing clock phases. It
+adds cases with a tenfold alternation (`Parameters.ideal(alternation=0.1)`, 10 pp at zero input)
+at ±200 mV, where the ratio over a pair and the mean of the two ratios differ by 0.16 pp, and
+cases with dout stuck high and stuck low for 30 µs after 40 periods. The testbench compares all
+four counts of every window with the model's timer count, which drops stalled windows as the RTL
+does. It also checks that stall rises as often as the case expects, that no window is strobed
+while stall is set and that stall is clear at the end, and prints `failures`.
+rtl/sdm_capture_reset_tb.sv checks every output for X or Z from the first reset on, and that
+reset and en low clear stall, and prints `unknown_outputs`. flow/run.py runs the stock OpenROAD
+flow at `$FLOW_HOME` for ihp-sg13g2 at 64 MHz with the slow and fast Liberty, then times the
+routed block at each corner alone with a 5 % derate and the extracted parasitics, and prints
+`violations`, `setup_slack_ns` and `hold_slack_ns`.
 
 ## Test procedure and datasheet
 
