@@ -13,7 +13,11 @@ circuit itself was then read and simulated at the three corners, at six crossing
 with a few mismatch samples at each corner (V1 to V3). The threshold driver that the
 crossings led to (sdm_ota3) was reviewed by one more reviewer, given only the
 specification and the changed plan, who checked it with small decks of its own (W1,
-W2).
+W2). The drawn core, the model, the capture logic and the tester's procedure were read
+and simulated at the review that followed them (T1 to T8). The period dither and the odd
+and even counts that T1 and the changed plan's P3 led to were reviewed by one more
+reviewer, given only the specification, the plan and the changed plan, who checked them by
+hand and with small decks and scripts of its own (D1 to D9).
 
 Findings on the plan
 --------------------
@@ -274,3 +278,162 @@ Review of the threshold driver
      - The span bench at -+200 mV at the ss, bcs passives, 3.0 V, -40 C crossing
        (``make crossings``, doc/crossings.rst), which is the case that failed
        before the change, and the duty_span row at every corner in CI.
+
+Review of the drawn core, the model and the procedure
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - serious
+     - The 64 MHz count locks to the loop. With exact edges, 256 periods at zero
+       input read up to 1.06 pp high or low when the idle period is a whole number
+       of timer cycles, and the error drifts with temperature and supply as the
+       period does.
+     - A 9-bit LFSR (sdm_dither) steps R1 once per pair of periods over 5 % in 32
+       levels (architecture_changes.rst, Period dither). The model carries the
+       dither, with its code sequence and levels from a block run of the circuit.
+     - Project row ``timer_error`` (bench ``model``, every corner): worst rms error
+       of the 256-period count over idle periods from 43 to 107 timer cycles in
+       0.01-cycle steps, 256 clock phases and window starts each, at most 0.1 pp.
+       The bench prints the same sweep without the dither
+       (``timer_error_undithered_pp``, 1.16 pp). Rows ``dither_distinct``,
+       ``dither_spread`` and ``dither_reset`` on the dither's own bench, and the
+       planted fault ``dither_locked_tap``. The tester's guard band is three times
+       the figure (model/procedure.py).
+   * - T2
+     - minor
+     - With tsel = 10 on a running loop the pin's 20 pF on vx removes the
+       hysteresis, and the datasheet did not say so.
+     - The test procedure and the datasheet state that modes 10 and 11 are read
+       only with the loop frozen, with the measured behaviour of a running loop.
+     - doc/test_procedure.rst and doc/datasheet.rst, with the runs named there.
+   * - T3
+     - minor
+     - The README and the datasheet gave two input common-mode ranges.
+     - One range, the measured one, in both.
+     - README (Ports) and doc/datasheet.rst.
+   * - T4
+     - minor
+     - The model read the frequency fast by 0.4 to 1.55 %, and the bench compared
+       it at 0 V only.
+     - The bench compares the frequency at 0 and -+150 mV and ``freq_err_pct`` is
+       the worst of the three. The ramps' own mean current is now measured in the
+       trip run (``ramp_efficiency``), which moved the duty, not the frequency.
+       The remaining 1.0 to 1.9 % is not explained (doc/notes/model_frequency.rst).
+     - Row model_freq at every corner, on the worst of the three inputs.
+   * - T5
+     - minor
+     - The two ``tool:`` rows kept core.toml OPEN.
+     - The rule script runs as a command bench with no cell and a no_corners
+       reason in signoff/sdm.toml, and its two rows moved there.
+     - Rows ``lub_max`` and ``wide_metal_space`` in signoff/sdm.toml.
+   * - T6
+     - minor
+     - The procedure's mode 01 read 3 periods against a limit of 2, failed_steps
+       counted readings, and the document gave a wrong count window and run length.
+     - Mode 01 counts long enough for twice its limit, failed_steps counts steps and
+       the bench names the failed ones, and the document is made true.
+     - Row ``procedure_steps`` and tests/test_procedure_post.py.
+   * - T7
+     - minor
+     - A glitch across a clock edge counts as a period, and a frozen loop strobes a
+       window with the stall inside it.
+     - A ``stall`` flag after 1024 cycles without a rise; the window that holds the
+       stall is never strobed valid. The README says what a glitch does.
+     - Row ``logic_bench`` with the stuck-high and stuck-low cases, and
+       ``logic_reset``.
+   * - T8
+     - minor
+     - 50 mV at 100 kHz on avdd moves a pair's duty by 0.73 pp peak, with no
+       supply-rejection figure.
+     - A ripple bench and a DC figure in the datasheet.
+     - Project row ``supply_ripple`` (peak at most 10 mV, every corner).
+
+Review of the period dither and the odd and even counts
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious for the bridge range
+     - The switched segment sits at the vmid end of R1, inside the quarter that a
+       bridge-range tap would keep, so the dither would be 20 % there and every
+       charge term four times larger. A tap that leaves the segment out would leave
+       the bridge range undithered.
+     - None yet: the bridge range is not built. When it is, the segment must be
+       split across the tap so the step is 5 % of the active R1 in both ranges.
+     - Open until the bridge range is built.
+   * - D2
+     - serious
+     - The INL bench's windows at -+200 mV hold one pair, and each level meets
+       other codes, so the charge term bends the transfer by up to 0.34 % of span.
+       The first run with the dither read 0.23 % against 0.087 % before.
+     - The benches that read a DC duty (inl, offset, span) take the charge term out
+       of each window from vc itself (dc.steady_duty), so the figure is that of a
+       long window wherever the codes fall.
+     - Row duty_inl, and tests/test_dutycycle.py (a threshold step taken out, known
+       answer).
+   * - D3
+     - minor
+     - The changed plan's charge term used the change of the gap for one threshold
+       and one step for an 8-period window.
+     - Restated with one threshold's change over the window's shifts.
+     - architecture_changes.rst.
+   * - D4
+     - minor
+     - A runt edge of ph, or avdd ramping up with en already high, can leave the
+       register at all zeros, where it stays until en goes low, and the lock returns.
+     - No escape logic: it would add about 20 MOSFETs to every whole-loop run. The
+       datasheet asks for en low while avdd comes up, and en low restores the
+       dither.
+     - doc/datasheet.rst (operating conditions). Not covered by a bench.
+   * - D5
+     - minor
+     - The frozen test modes read the thresholds at the reset code or one shift
+       after it, not at the mean code, 5.5 mV apart on the gap.
+     - The procedure freezes the loop right after enable, so the codes are fixed,
+       and the limits' 5 % tolerance holds them.
+     - Row ``procedure_steps`` at every corner; doc/test_procedure.rst.
+   * - D6
+     - minor
+     - In mode 01 the tester's load stretches the period; at -150 mV it passes the
+       stall limit.
+     - Mode 01 is used only from 0 to +150 mV, and the tester counts dout itself,
+       not through the capture, so its stall flag plays no part there.
+     - doc/test_procedure.rst; row ``mode01_running``.
+   * - D7
+     - minor
+     - The dither adds 128 MOSFETs to about 220, and CI time was not re-budgeted.
+     - The idle bench went from 48 s to 72 s; the CI run's wall time is recorded
+       in the README.
+     - README, CI time.
+   * - D8
+     - minor
+     - The register adds about 70 to 100 fF to ph, which drives OTA1's swaps.
+     - No buffer: the phase divider's 4x output stage takes it, and the swap
+       charge shows in the offset.
+     - Rows offset, offset_extremes and ota1_pair_offset.
+   * - D9
+     - minor
+     - A one-pair offset between the model's codes and the transistors' costs up
+       to 1.6 % of frequency agreement.
+     - The model bench counts dout's rises from enable in the transistor run and
+       starts the model's window on the same rise (``window_rise_*``). The trip
+       run's levels are taken back to the reset code by the same count, and two
+       ramps at one input on different codes agree after it.
+     - Row model_freq and model_duty at every corner.

@@ -22,10 +22,10 @@ class LockError(ValueError):
     pass
 
 
-def idle_edges(params, cycles=3):
+def idle_edges(params, cycles=3, window=PERIODS):
     """Exact rises and falls at zero input from enable's first rise over whole dither cycles, in s."""
     _, frequency = loop.duty_and_frequency(params, 0.0)
-    periods = 2 * len(params.dither) * cycles + PERIODS + 4
+    periods = 2 * len(params.dither) * cycles + window + 4
     edges = loop.dout_edges(params, 0.0, 1.1 * (periods + 2) / frequency, first_rise=1)
     if len(edges.falls) < periods:
         raise LockError(f"the idle record holds {len(edges.falls)} periods, need {periods}")

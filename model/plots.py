@@ -72,6 +72,21 @@ def sine(records):
     save(figure, "sine_spectrum.png")
 
 
+def count_error(records):
+    rows = np.array(records["count_error"])
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    axis.loglog(rows[:, 0], rows[:, 1], marker="o", label="dither running")
+    axis.loglog(rows[:, 0], rows[:, 2], marker="s", label="dither held")
+    axis.axhline(0.1, color="0.5", linestyle="--")
+    axis.set_xlabel("window (periods)")
+    axis.set_ylabel("worst rms count error (pp)")
+    axis.legend()
+    axis.grid(True, which="both")
+    axis.set_title("64 MHz count at zero input, idle period 43 to 107 cycles, model")
+    axis.title.set_fontsize(9)
+    save(figure, "count_error.png")
+
+
 def offsets(folder):
     values = []
     for log in sorted(glob.glob(os.path.join(folder, "spec", "offset", "typical_sample_*", "post.log"))):
@@ -104,6 +119,7 @@ def main(argv):
         transfer(records)
         idle(records)
         sine(records)
+        count_error(records)
         offsets(argv[2])
     except (OSError, KeyError, ValueError, dc.WaveformError) as error:
         print(f"plots: {error}", file=sys.stderr)

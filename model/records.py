@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from . import loop, netlist, spectrum
+from . import lock, loop, netlist, spectrum
 
 sys.path.insert(0, os.path.join(netlist.ROOT, "benches"))
 import dutycycle as dc  # noqa: E402
@@ -35,6 +35,24 @@ def transfer(params, points=81):
     error, width = dc.endpoint_inl(inputs[good], duties[good])
     line = duties[good][0] + width * (inputs - inputs[good][0]) / (inputs[good][-1] - inputs[good][0])
     return inputs, duties, (duties - line) / width, error, width, failed
+
+
+WINDOWS = (8, 16, 32, 64, 128, 256, 512)
+
+
+def count_error(params, windows=WINDOWS):
+    """Worst rms error of the timer's count at zero input over the idle-period sweep, against the
+    window's length in periods, with the dither as built and with it held at its reset code."""
+    still = loop.Parameters(**{**vars(params), "dither": params.dither[:1]})
+    rows = []
+    for periods in windows:
+        row = [periods]
+        for case in (params, still):
+            rises, falls = lock.idle_edges(case, window=periods)
+            grid, rms = lock.sweep(rises, falls, periods=periods)
+            row.append(float(rms.max()))
+        rows.append(row)
+    return rows
 
 
 def sweep(folder):
@@ -62,14 +80,16 @@ def main(argv):
         samples = spectrum.record(params, seed=1)
         sndr = spectrum.sndr_of(samples, 256e3, 1e3)
         rows = sweep(argv[2])
-    except (loop.ParameterError, ValueError, dc.WaveformError) as error:
+        errors = count_error(params)
+    except (loop.ParameterError, lock.LockError, ValueError, dc.WaveformError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
 
     os.makedirs(DATA, exist_ok=True)
     with open(os.path.join(DATA, "records.json"), "w") as handle:
         json.dump({"corner": params.corner, "inputs": inputs.tolist(), "duties": duties.tolist(),
-                   "inl": inl.tolist(), "sine": samples.tolist(), "rate": 256e3, "sweep": rows}, handle)
+                   "inl": inl.tolist(), "sine": samples.tolist(), "rate": 256e3, "sweep": rows,
+                   "count_error": errors}, handle)
 
     temps = sorted({r[0] for r in rows})
     vdds = sorted({r[1] for r in rows})
@@ -106,6 +126,14 @@ def main(argv):
     lines += [f"     - {t:.0f} °C" for t in temps]
     for vdd in vdds:
         lines += [f"   * - {vdd:.1f}"] + [f"     - {lookup.get((t, vdd), float('nan')):.3f}" for t in temps]
+    lines += ["", "Timer count against window length", "---------------------------------", "",
+              "Worst rms error of the 64 MHz count at zero input, odd and even periods apart, over idle",
+              "periods from 43 to 107 timer cycles in 0.01-cycle steps, 256 clock phases and window starts",
+              "each, in pp of duty.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Periods", "     - Dither running",
+              "     - Dither held at its reset code"]
+    for periods, moving, held in errors:
+        lines += [f"   * - {periods}", f"     - {moving:.3f}", f"     - {held:.3f}"]
     with open(REPORT, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"inl_pct = {inl_worst * 100:.4f}")
