@@ -123,6 +123,12 @@ those three corners unless a row names fewer. Each figure names its run and its 
   use the extracted core as well. Its figures come from the model or from its block runs.
 - *records*: ``make records``, the model alone (doc/model_records.rst).
 - *procedure*: ``make procedure`` (doc/procedure_results.rst).
+- *supply runs*: single ``signoff sim`` runs of the ripple bench at each corner and of the
+  offset bench at typical with avdd at 3.0, 3.3 and 3.6 V, on the working tree between commits
+  a613b39 and 0814529 with the period dither (spice/sdm.sp as in fe6b68c), extracted core
+  (doc/notes/supply_ripple.rst).
+- *mode-10 runs* and *procedure runs*: single ``signoff sim`` runs on the same tree of a 30 µs
+  copy of the mode01 bench with tsel 10, and of the procedure bench (doc/test_procedure.rst).
 - *bench runs*: single ``signoff sim`` runs of the span and overrange benches on the circuit
   of commit 003de1b, extracted core.
 
@@ -174,6 +180,24 @@ Electrical characteristics
      -
      - 2.60 mV
      - CI 003de1b, extracted core
+   * - Offset change with avdd, DC
+     - 3.0 to 3.6 V, typical
+     -
+     - 0.35 mV/V
+     -
+     - supply runs
+   * - Error of a pair of periods, 50 mV at 100 kHz on avdd
+     - 0 V, largest over the pairs
+     - 4.40 mV
+     - 4.69 mV
+     - 4.84 mV, 10 mV (limit)
+     - supply runs
+   * - Offset with 50 mV at 100 kHz on avdd
+     - mean over whole ripple cycles
+     - 0.01 mV
+     - 0.01 mV
+     - 0.20 mV
+     - supply runs
    * - Duty span, −200 to +200 mV
      -
      - 65.7 pp
@@ -282,6 +306,12 @@ the common mode moved from avdd/2 by −0.4, −0.25, −0.1, +0.1, +0.25 and +0
 −0.4 to +0.25 V the span stays within 0.2 pp of its value at avdd/2 and the mid-scale duty within
 0.05 pp. At +0.4 V and slow_cold (avdd = 3.0 V) the span grows by 2.0 pp, because pair A and its
 half tails run out of headroom under avdd. Beyond ±0.4 V was not measured.
+
+With avdd at 3.0, 3.3 and 3.6 V the offset at typical read −0.03, 0.08 and 0.18 mV (supply
+runs). A ripple on avdd moves vmid and with it the thresholds, while vc is integrated against
+vss. Each pair of periods then reads the net move of the thresholds across it, up to 4.84 mV for
+50 mV at 100 kHz, and the mean over whole ripple cycles stays in place
+(doc/notes/supply_ripple.rst).
 
 The noise is an estimate. ngspice has no periodic noise analysis, so the model bench runs .noise
 on OTA1 with its phase held, vo held at one rail and vc held at vmid, and refers the output

@@ -7,6 +7,101 @@ supply for its output and control pins, and can be screened by a production test
 through one analog test pin. The main figure is an untrimmed input-referred offset of
 at most 6 mV.
 
+```
+ inp ──1k──┐                                   ┌── R0 ── vmid
+ inn ──1k──┤ pair A ┐                          │
+           │        ├ OTA1 ── vc ──┬── (+) OTA2 ┴─ vo ──┬── outbuf ──┬── dout (dvdd, 0 while en low)
+ vmid ─────┤ pair B ┘  │ │         │   (−)              │            │
+ vo ───────┘     C_int │ phase   clamp  │               │            └── phase (÷2) ── OTA1 swaps
+                 to vss│        (en=0)  vx ── R1 ── r1m ── dither segment ── vmid      │
+                                        └──── OTA3 (− vo, + vmid)    └── 9-bit LFSR ◄──┘ (once a pair)
+ iref ── bias bank ── OTA1, OTA2, OTA3, outbuf         avdd/2 ── vmid generator ── vmid
+ en, tsel1, tsel0 (dvdd) ── level-up ── decode ── T-switches from vc, vx, vo ── tpin
+```
+
+## Results
+
+Every figure below comes from `.ci/run` on a clean clone at commit 003de1b, which
+ran `signoff run` on signoff/core.toml and signoff/sdm.toml. signoff/sdm.toml ended
+SIGNOFF PASS, with its 30 rows met and its three planted faults caught.
+signoff/core.toml ended SIGNOFF OPEN, because the two rows of our own rule script
+stand in signoff/pending with a `tool:` reason (see Layout). The whole-loop rows and
+the model bench simulate the extracted sdm_core (capacitance only, from
+build/layout/sdm_core.gds) with every other block as its schematic. signoff's own
+table calls these rows "met on the schematic", because a configuration of kind models
+judges rows on its cells' netlists. The block rows (otaint, outbuf, lvlup, phase)
+simulate schematics only. The worst value over the corners that the row names is
+given, with the corner where it occurs. Corners are typical (tt, 3.3 V, 1.2 V, 27 °C),
+slow_cold (ss, wcs passives, 3.0 V, 1.08 V, −40 °C) and fast_hot (ff, bcs passives,
+3.6 V, 1.32 V, 85 °C).
+
+| Row | Bench | Limit | Result | At | View |
+|---|---|---|---|---|---|
+| idle_freq | idle | 0.6 to 1.5 MHz | 0.864 to 1.280 MHz | slow_cold, fast_hot | extracted core |
+| duty_inl | inl | ≤ 0.5 % of span | 0.087 % | typical | extracted core |
+| offset, \|mean\| + 3σ | offset | ≤ 6 mV | 2.54 mV over 40 samples (mean −0.13 mV, σ 0.81 mV) | typical | extracted core |
+| mux_leakage | leak | ≤ 100 pA | 1.3 pA | fast_hot | schematic |
+| first_period | startup | ≤ 5 µs | 3.35 µs | slow_cold | extracted core |
+| supply_current | supply | ≤ 120 µA | 92.8 µA | typical | extracted core |
+| modulation | sine | ≤ 1 pp | 0.135 pp | typical | extracted core |
+| duty_span | span | 50 to 94 pp | 65.7 to 72.0 pp | slow_cold, fast_hot | extracted core |
+| model_freq | model | ≤ 5 % | 0.44 %, 0.48 %, 0.60 % | typical, slow_cold, fast_hot | model against extracted core |
+| model_duty | model | ≤ 1 pp | 0.045, 0.071, 0.077 pp | typical, slow_cold, fast_hot | model against extracted core |
+| model_sndr (stretch) | model | ≥ 45 dB | 49.5 dB | typical | model |
+| logic_bench | logic | 0 | 0 failures over 1387 windows in 20 cases | | RTL in Icarus |
+| logic_reset | logic | 0 | 0 unknown outputs | | RTL in Icarus |
+| flow_violations | flow | 0 | 0 | | routed, 681 cells |
+| setup_slack | flow | ≥ 0 ns | 2.79 ns | slow Liberty, 5 % derate | routed |
+| hold_slack | flow | ≥ 0 ns | 0.109 ns | fast Liberty, 5 % derate | routed |
+
+The drawn core, from the same run:
+
+| Item | Limit | Result |
+|---|---|---|
+| DRC, kit deck | 0 | no violation on sdm_core, sdm_ota_int and sdm_ota |
+| LVS | match | sdm_core 57 devices and 12 ports, sdm_ota_int 44 and 10, sdm_ota 12 and 6 |
+| wiring capacitance (pex) | | 596 fF in sdm_core |
+| core_pair_offset (core bench) | ±3 mV | −0.24 to +0.04 mV over the three corners, extracted |
+| lub_max (layout/rules.py) | ≤ 20 µm | 13.9 µm, held by tests/test_core_layout.py (tool: row in pending) |
+| wide_metal_space (layout/rules.py) | ≥ 0 µm of margin | 0.93 µm, held by tests/test_core_layout.py (tool: row in pending) |
+
+The project's own rows hold the design-review cases:
+
+| Row | Bench | Bound | Result | At |
+|---|---|---|---|---|
+| idle_freq_mismatch (10 samples) | idle | mean ± 3σ in 0.6 to 1.5 MHz | 0.799 to 0.920 MHz (σ 2.3 %), 1.202 to 1.350 MHz (σ 1.9 %) | slow_cold, fast_hot |
+| offset_extremes (8 samples) | offset | \|mean\| + 3σ ≤ 6 mV | 2.60 mV, 2.55 mV | slow_cold, fast_hot |
+| ota1_pair_offset (5 samples) | otaint | ±3 mV | −1.26 mV | typical |
+| loop_delay | idle | ≤ 50 ns | 18.7 ns | fast_hot |
+| dout_disabled | startup | ≤ 10 mV | 0.72 mV | fast_hot |
+| disabled_current | startup | ≤ 1 µA | 0.32 µA | fast_hot |
+| outbuf_skew | outbuf | ≤ 0.5 ns | 0.22 ns | slow_cold |
+| outbuf_disabled | outbuf | ≤ 10 mV | 11 µV | fast_hot |
+| lvlup_dvdd_removed, lvlup_dvdd_absent | lvlup | ≤ 0.1 V | 0.13 µV | fast_hot |
+| phase_toggles | phase | 8 | 8 | every corner |
+| mux_read_error | muxread | ≤ 20 mV | 9.2 mV | slow_cold |
+| mode01_running | mode01 | ≥ 2 periods | 7 | typical, slow_cold |
+| procedure_steps | procedure | 0 failed steps | 0 | every corner |
+| overrange_recovery | overrange | ≤ 5 µs | 3.46 µs | slow_cold |
+
+All four planted faults were caught in the same run. One swap switch of OTA1 on the
+wrong phase (tests/faults/ota1_swap_phase.patch) moved ota1_pair_offset to 190 to
+271 mV. OTA1's degeneration resistor wired to the wrong source in the layout script
+(tests/faults/rdeg_wrong_source.patch) failed LVS of sdm_core. R1 drawn at half its
+length (tests/faults/r1_half_length.patch) took the idle frequency to 1.62 to
+2.41 MHz, and the model follows it, because it reads R1 from the same netlist (a
+single model run at typical gave 1.98 MHz against 1.95 MHz on transistors). A capture
+window closed one rise early (tests/faults/capture_odd_count.patch) gave 2398
+failures in the logic bench.
+
+Other figures from the same run: duty at zero input 50.01 % (typical), idle loop delay
+12.6 to 15.0 ns on average, vmid's peak deviation 18.9 to 20.2 mV, bias settling
+0.22 µs after enable, and 68.5 pp of span at typical. The bias, vmid and ota benches
+are not used by a row, so `signoff run` leaves them out. They run with
+`make sim BENCH=bias`.
+
+## Operation
+
 It is a Schmitt-trigger relaxation loop that is also a first-order sigma-delta loop.
 OTA1 integrates the input against the fed-back output onto C_int. OTA2 compares the
 integrator node `vc` with the threshold node `vx` and drives R0, which sets `vo`. OTA3
@@ -22,17 +117,25 @@ swap roles once per period (a divide-by-two on `vo`), so their mismatch cancels 
 every pair of periods. Every duty, frequency and offset figure is taken over an even
 number of periods.
 
-```
- inp ──1k──┐                                   ┌── R0 ── vmid
- inn ──1k──┤ pair A ┐                          │
-           │        ├ OTA1 ── vc ──┬── (+) OTA2 ┴─ vo ──┬── outbuf ──┬── dout (dvdd, 0 while en low)
- vmid ─────┤ pair B ┘  │ │         │   (−)              │            │
- vo ───────┘     C_int │ phase   clamp  │               │            └── phase (÷2) ── OTA1 swaps
-                 to vss│        (en=0)  vx ── R1 ── vmid
-                                        └──── OTA3 (− vo, + vmid)
- iref ── bias bank ── OTA1, OTA2, OTA3, outbuf         avdd/2 ── vmid generator ── vmid
- en, tsel1, tsel0 (dvdd) ── level-up ── decode ── T-switches from vc, vx, vo ── tpin
-```
+The microcontroller counts dout with a 64 MHz timer. When the loop's period sits near a
+whole or half number of timer cycles, the edges keep their phase against the clock and
+the rounding of each edge stops averaging out: without a cure, 256 periods at zero input
+read up to 1.16 pp wrong in the model, about 6 mV at the input. sdm_dither breaks that
+lock. It is a 9-bit LFSR (x^9 + x^5 + 1, 511 pairs) stepped by the phase once per pair
+of periods and reset by en to a non-zero state, and its low five bits switch a segment
+of R1, so the thresholds and the period move over 5 % in 32 levels. Both periods of a
+pair see the same code, so the swapped mirrors still cancel. A step of the thresholds
+inside a short window moves that window's duty by C_int·ΔU/(2·I_B·T), up to 0.08 pp
+over 8 periods. The benches that read a DC duty take that term out from vc itself
+(`steady_duty` in benches/dutycycle.py), and every bench starts the LFSR from its reset
+state.
+
+The capture counts the odd and the even periods of a window apart, and the duty is the
+mean of the two ratios. The swapped mirrors make single periods alternate by a few pp
+in a mismatch sample, and a count over whole pairs weights each period by its length,
+which reads e²·x/(1 − x²) high. Six transistor mismatch samples at ±200 mV showed that
+term, up to 0.5 pp, and no trace of it in the mean of the two ratios
+(doc/notes/capture_odd_even_mean.rst).
 
 ## Ports
 
@@ -62,7 +165,8 @@ number of periods.
 | sdm_outbuf | spice/sdm_outbuf.sp | squarer, two avdd inverters, level-down and enable gate on dvdd |
 | sdm_phase | spice/sdm_phase.sp | divide-by-two on the squared `vo`, reset by en |
 | sdm_lvlup | spice/sdm_lvlup.sp | dvdd to avdd level shifter that reads 0 while dvdd is absent |
-| sdm | spice/sdm.sp | top level: core, OTA3, R1, C_int, vmid decoupling, vc clamp, estimated wire loads between the blocks |
+| sdm_dither | spice/sdm_dither.sp | period dither: 9-bit LFSR of static flops stepped by the phase, reset by en, its low five bits switching a binary-weighted rppd segment of R1 (4.5 to 3.0 kΩ) |
+| sdm | spice/sdm.sp | top level: core, OTA3, R1, the dither, C_int, vmid decoupling, vc clamp, estimated wire loads between the blocks |
 
 Every device is a kit device (sg13_hv in the avdd domain, sg13_lv on dvdd, rppd and
 cap_cmim). Sizes come from the gm/ID, mirror-pole and inverter-delay tables that
@@ -215,88 +319,7 @@ row.
 doc/datasheet.rst gives the pins, operating conditions and electrical characteristics, each with
 its run and its view, and the plots.
 
-## Results
-
-Every figure below comes from `.ci/run` on a clean clone at commit 003de1b, which
-ran `signoff run` on signoff/core.toml and signoff/sdm.toml. signoff/sdm.toml ended
-SIGNOFF PASS, with its 30 rows met and its three planted faults caught.
-signoff/core.toml ended SIGNOFF OPEN, because the two rows of our own rule script
-stand in signoff/pending with a `tool:` reason (see Layout). The whole-loop rows and
-the model bench simulate the extracted sdm_core (capacitance only, from
-build/layout/sdm_core.gds) with every other block as its schematic. signoff's own
-table calls these rows "met on the schematic", because a configuration of kind models
-judges rows on its cells' netlists. The block rows (otaint, outbuf, lvlup, phase)
-simulate schematics only. The worst value over the corners that the row names is
-given, with the corner where it occurs. Corners are typical (tt, 3.3 V, 1.2 V, 27 °C),
-slow_cold (ss, wcs passives, 3.0 V, 1.08 V, −40 °C) and fast_hot (ff, bcs passives,
-3.6 V, 1.32 V, 85 °C).
-
-| Row | Bench | Limit | Result | At | View |
-|---|---|---|---|---|---|
-| idle_freq | idle | 0.6 to 1.5 MHz | 0.864 to 1.280 MHz | slow_cold, fast_hot | extracted core |
-| duty_inl | inl | ≤ 0.5 % of span | 0.087 % | typical | extracted core |
-| offset, \|mean\| + 3σ | offset | ≤ 6 mV | 2.54 mV over 40 samples (mean −0.13 mV, σ 0.81 mV) | typical | extracted core |
-| mux_leakage | leak | ≤ 100 pA | 1.3 pA | fast_hot | schematic |
-| first_period | startup | ≤ 5 µs | 3.35 µs | slow_cold | extracted core |
-| supply_current | supply | ≤ 120 µA | 92.8 µA | typical | extracted core |
-| modulation | sine | ≤ 1 pp | 0.135 pp | typical | extracted core |
-| duty_span | span | 50 to 94 pp | 65.7 to 72.0 pp | slow_cold, fast_hot | extracted core |
-| model_freq | model | ≤ 5 % | 0.44 %, 0.48 %, 0.60 % | typical, slow_cold, fast_hot | model against extracted core |
-| model_duty | model | ≤ 1 pp | 0.045, 0.071, 0.077 pp | typical, slow_cold, fast_hot | model against extracted core |
-| model_sndr (stretch) | model | ≥ 45 dB | 49.5 dB | typical | model |
-| logic_bench | logic | 0 | 0 failures over 1387 windows in 20 cases | | RTL in Icarus |
-| logic_reset | logic | 0 | 0 unknown outputs | | RTL in Icarus |
-| flow_violations | flow | 0 | 0 | | routed, 681 cells |
-| setup_slack | flow | ≥ 0 ns | 2.79 ns | slow Liberty, 5 % derate | routed |
-| hold_slack | flow | ≥ 0 ns | 0.109 ns | fast Liberty, 5 % derate | routed |
-
-The drawn core, from the same run:
-
-| Item | Limit | Result |
-|---|---|---|
-| DRC, kit deck | 0 | no violation on sdm_core, sdm_ota_int and sdm_ota |
-| LVS | match | sdm_core 57 devices and 12 ports, sdm_ota_int 44 and 10, sdm_ota 12 and 6 |
-| wiring capacitance (pex) | | 596 fF in sdm_core |
-| core_pair_offset (core bench) | ±3 mV | −0.24 to +0.04 mV over the three corners, extracted |
-| lub_max (layout/rules.py) | ≤ 20 µm | 13.9 µm, held by tests/test_core_layout.py (tool: row in pending) |
-| wide_metal_space (layout/rules.py) | ≥ 0 µm of margin | 0.93 µm, held by tests/test_core_layout.py (tool: row in pending) |
-
-The project's own rows hold the design-review cases:
-
-| Row | Bench | Bound | Result | At |
-|---|---|---|---|---|
-| idle_freq_mismatch (10 samples) | idle | mean ± 3σ in 0.6 to 1.5 MHz | 0.799 to 0.920 MHz (σ 2.3 %), 1.202 to 1.350 MHz (σ 1.9 %) | slow_cold, fast_hot |
-| offset_extremes (8 samples) | offset | \|mean\| + 3σ ≤ 6 mV | 2.60 mV, 2.55 mV | slow_cold, fast_hot |
-| ota1_pair_offset (5 samples) | otaint | ±3 mV | −1.26 mV | typical |
-| loop_delay | idle | ≤ 50 ns | 18.7 ns | fast_hot |
-| dout_disabled | startup | ≤ 10 mV | 0.72 mV | fast_hot |
-| disabled_current | startup | ≤ 1 µA | 0.32 µA | fast_hot |
-| outbuf_skew | outbuf | ≤ 0.5 ns | 0.22 ns | slow_cold |
-| outbuf_disabled | outbuf | ≤ 10 mV | 11 µV | fast_hot |
-| lvlup_dvdd_removed, lvlup_dvdd_absent | lvlup | ≤ 0.1 V | 0.13 µV | fast_hot |
-| phase_toggles | phase | 8 | 8 | every corner |
-| mux_read_error | muxread | ≤ 20 mV | 9.2 mV | slow_cold |
-| mode01_running | mode01 | ≥ 2 periods | 7 | typical, slow_cold |
-| procedure_steps | procedure | 0 failed steps | 0 | every corner |
-| overrange_recovery | overrange | ≤ 5 µs | 3.46 µs | slow_cold |
-
-All four planted faults were caught in the same run. One swap switch of OTA1 on the
-wrong phase (tests/faults/ota1_swap_phase.patch) moved ota1_pair_offset to 190 to
-271 mV. OTA1's degeneration resistor wired to the wrong source in the layout script
-(tests/faults/rdeg_wrong_source.patch) failed LVS of sdm_core. R1 drawn at half its
-length (tests/faults/r1_half_length.patch) took the idle frequency to 1.62 to
-2.41 MHz, and the model follows it, because it reads R1 from the same netlist (a
-single model run at typical gave 1.98 MHz against 1.95 MHz on transistors). A capture
-window closed one rise early (tests/faults/capture_odd_count.patch) gave 2398
-failures in the logic bench.
-
-Other figures from the same run: duty at zero input 50.01 % (typical), idle loop delay
-12.6 to 15.0 ns on average, vmid's peak deviation 18.9 to 20.2 mV, bias settling
-0.22 µs after enable, and 68.5 pp of span at typical. The bias, vmid and ota benches
-are not used by a row, so `signoff run` leaves them out. They run with
-`make sim BENCH=bias`.
-
-### Crossings
+## Crossings
 
 `make crossings` runs the idle, span and startup benches of the whole loop and every
 block's shortest bench (otaint, ota, outbuf, phase, lvlup, bias, vmid, leak) once at
@@ -308,7 +331,7 @@ doc/crossings.rst from what signoff printed. The run at commit da91a0f met every
 at every crossing. Its first run, before the threshold driver was changed, lost the
 loop at −200 mV at ss devices with bcs passives (doc/notes/full_scale_stall.rst).
 
-### Test modes
+## Test modes
 
 The tester changes tsel only while en is low. Thresholds and swing are read on tpin
 with the loop frozen by a ±0.45 V input (modes 10 and 11), after five time constants
@@ -316,7 +339,7 @@ of the pin load. Mode 01 (vc on tpin) may be used only for inputs from 0 to +150
 At −150 mV at fast_hot the 1 MΩ of the tester takes the charging current and the loop
 stops, while −80 mV still runs (doc/notes/mode01_stall.rst).
 
-### CI time
+## CI time
 
 At commit 003de1b the whole `.ci/run` took 1684 s (28 minutes) on 8 cores. The
 sign-off of signoff/sdm.toml took most of it: its rows 1507 s and its faults 136 s,
