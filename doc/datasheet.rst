@@ -359,11 +359,15 @@ The limits are 5 % and 1 pp.
 Counting dout
 -------------
 
-The duty and the period must be counted over whole pairs of periods. OTA1's mirrors and half
-tails swap once per period, so in a part with mismatch the duty of single periods alternates by up
-to a few percentage points (about 25 mV of input), and only the mean over a pair is right. The
-capture logic rtl/sdm_capture.sv synchronises dout into a 64 MHz clock and counts the high time and
-the period over 2·pairs periods, with a valid strobe at the end of each window. Its registers:
+The duty and the period must be counted over whole pairs of periods, with the odd and the even
+periods apart. OTA1's mirrors and half tails swap once per period, so in a part with mismatch the
+duty of single periods alternates by up to several percentage points (8.7 pp in the worst of the
+offset row's 40 samples), and only the mean over a pair is right. A count over whole pairs
+weights each period by its length and reads e²·x/(1 − x²) high, up to 0.5 pp at full scale in
+such a part. The mean of the odd periods' and the even periods' ratios has no such error
+(doc/notes/capture_odd_even_mean.rst). The capture logic rtl/sdm_capture.sv synchronises dout
+into a 64 MHz clock and counts over 2·pairs periods, with a valid strobe at the end of each
+window. Its registers:
 
 .. list-table::
    :header-rows: 1
@@ -374,19 +378,37 @@ the period over 2·pairs periods, with a valid strobe at the end of each window.
    * - pairs
      - 8
      - pairs of periods in a window; 0 stops counting
-   * - high_count
-     - 24
-     - clock cycles with dout high in the last window
-   * - period_count
-     - 24
-     - clock cycles in the last window
+   * - high_odd, period_odd
+     - 24 each
+     - clock cycles with dout high, and clock cycles, in the odd periods of the last window
+   * - high_even, period_even
+     - 24 each
+     - the same for the even periods
    * - valid
      - 1
-     - one-cycle strobe when both counts are updated
+     - one-cycle strobe when the four counts are updated
+   * - stall
+     - 1
+     - dout has not risen for 1024 cycles (16 µs); the window that holds it is never strobed
 
-The duty is high_count/period_count, and the input follows as
-vin = (duty − 0.5)/slope. Routed on sg13g2 at 64 MHz it has 681 cells and positive setup and
-hold slack at the slow and fast corners with a 5 % derate (flow/run.py).
+The duty is (high_odd/period_odd + high_even/period_even)/2, and the input follows as
+vin = (duty − 0.5)/slope. Routed on sg13g2 at 64 MHz it has positive setup and hold slack at the
+slow and fast corners with a 5 % derate (flow/run.py).
+
+The loop's period is dithered once per pair of periods over 5 % in 32 steps, so that the edges
+never keep their phase against the 64 MHz clock. Without the dither the count of 256 periods at
+zero input would read up to 1.16 pp wrong where the period is a whole or half number of clock
+cycles. The plot below gives the model's worst rms error of the count at zero input over idle
+periods from 43 to 107 clock cycles, against the window's length, with the dither running and
+held (records). Over 256 periods the dither holds it at 0.086 pp. The duty read over a short
+window also carries the threshold step between its ends, up to 0.08 pp over 8 periods, which
+long windows average away.
+
+.. image:: plots/count_error.png
+
+The dither starts from its reset state each time en rises. en must be low while avdd comes up:
+with en already high, the register may power up at all zeros, where an LFSR never steps, and the
+dither stays off until en next goes low.
 
 Beyond full scale
 -----------------

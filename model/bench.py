@@ -88,8 +88,11 @@ def main():
             handle.write(params.to_json())
 
         if os.environ.get("MODEL_BLOCKS_ONLY"):
-            # long records over supply and temperature take the parameters alone
-            dc.figure("model_freq_mhz", loop.duty_and_frequency(params, 0.0)[1] / 1e6)
+            # long records over supply and temperature take the parameters alone, with the
+            # frequency averaged over whole cycles of the dither
+            rises, _ = lock.idle_edges(params)
+            whole = 2 * len(params.dither) * 3
+            dc.figure("model_freq_mhz", whole / (rises[whole] - rises[0]) / 1e6)
             return 0
         measured = transistor_loop(corner)
         modelled = [loop.duty_and_frequency(params, vin, first_rise=first)

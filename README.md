@@ -213,7 +213,10 @@ model/ holds a Python model of the loop. Each ramp of vc runs from one turn to t
 level at the slope that OTA1's current gives, I(vin, phase)/C. At the trip, vo crosses vmid,
 dout switches and the swap phase toggles, and vc runs on at the same slope for the loop delay
 before OTA1's current turns (model/loop.py). With ideal parameters it gives exactly
-f = I_B/(4·C·I3·R1) and D = 1/2 + gA·vin/(2·I_B), which tests/test_model.py checks.
+f = I_B/(4·C·I3·R1) and D = 1/2 + gA·vin/(2·I_B), which tests/test_model.py checks. The
+period dither scales both trip levels by R1's factor at the current code. The LFSR steps at
+every other rise counted from enable, so the upper level that rise r meets belongs to code
+⌈(r − 1)/2⌉ and the lower level after it to code ⌈r/2⌉.
 
 The parameters come from block runs at the corner that signoff sets (model/blocks.py). The decks
 include signoff's header and netlist and the top level opened at the loop nets
@@ -222,24 +225,35 @@ runs. They are:
 
 | Run | Gives |
 |---|---|
+| R1 and the dither alone, 72 pairs at 50 ns, 8 µA through R1 | R1 at every code, the codes a pair from reset, and from their bit stream the register's recurrence (Berlekamp-Massey), which carries the sequence over its whole 511-pair cycle |
 | DC sweep of OTA1, vo held high and low, each swap phase | the current into vc against the input, 91 points from −450 to +450 mV |
 | AC at vc, with and without C_int | the capacitance on vc and the part of it that is not C_int |
-| vc ramped at the model's own slopes for −200, 0 and +200 mV, C_int taken out | trip levels and loop delays against slope, static thresholds and swing |
+| vc ramped at the model's own slopes for −200, 0 and +200 mV, C_int taken out | trip levels and loop delays against slope, each ramp's mean current against OTA1's DC current, static thresholds and swing, all taken back to the dither's reset code |
 | .noise of OTA1 into a held vc | input-referred noise density, and the in-band noise in 2 kHz |
 | .noise of a lone rppd | a check that the kit's resistor makes 4kTR in .noise |
 
 The trip levels are taken against the mean of vmid, and the turn is the corner of the two
 straight ramps that OTA1's charge gives vc through the edge (doc/notes/model_trip_levels.rst).
 The model bench (`python3 -m model.bench`, bench `model`) also runs the whole loop on
-transistors at 0, +150 and −150 mV and prints `freq_err_pct`, `duty_err_pp` and the stretch
-figure `sndr_db`. The SNDR comes from a −6 dBFS 1 kHz sine over 64 ms, counted by the model's
-own 64 MHz timer (model/timer.py) over every pair of periods, with the input noise of the
-.noise estimate added. The noise is an estimate. .noise sees OTA1 with its phase held, so the
+transistors at 0, +150 and −150 mV. It counts dout's rises from enable there and starts the
+model's window on the same rise, so both meet the same dither codes, and prints
+`freq_err_pct` and `duty_err_pp`, each the worst of the three inputs, and the stretch figure
+`sndr_db`. The SNDR comes from a −6 dBFS 1 kHz sine over 64 ms, counted by the model's own
+64 MHz timer (model/timer.py) over every pair of periods, odd and even periods apart, with
+the input noise of the .noise estimate added. The model reads the frequency 1 to 2 % fast;
+doc/notes/model_frequency.rst has what was checked.
+
+The bench also prints `timer_error_pp`, the figure of the row timer_error (model/lock.py).
+The model's exact edges at zero input over whole dither cycles are stretched in time so that
+the mean period is P timer cycles, for P from 43 to 107 in steps of 0.01, and windows of
+256 periods are counted from 256 random rises at random clock phases, odd and even periods
+apart. The figure is the worst rms error over the sweep. `timer_error_undithered_pp` is the
+same sweep with the dither held at its reset code, where the count locks. The noise is an estimate. .noise sees OTA1 with its phase held, so the
 flicker of its swapped mirrors counts unchopped.
 
 Long records use the model and are make targets outside CI: `make records` writes
 doc/model_records.rst (transfer curve and INL at 81 inputs, the sine's SNDR, the idle frequency
-over supply and temperature), `make procedure` writes the tester's limits and
+over supply and temperature, the count's error against window length), `make procedure` writes the tester's limits and
 doc/procedure_results.rst, and `make datasheet` draws the plots in doc/plots/.
 
 ## Capture logic
