@@ -129,6 +129,9 @@ those three corners unless a row names fewer. Each figure names its run and its 
   (doc/notes/supply_ripple.rst).
 - *mode-10 runs* and *procedure runs*: single ``signoff sim`` runs on the same tree of a 30 µs
   copy of the mode01 bench with tsel 10, and of the procedure bench (doc/test_procedure.rst).
+- *offset runs*: ``signoff sim`` of the offset bench with 40 mismatch samples at typical and 8 at
+  slow_cold and fast_hot, on commit 5d19c16 (extracted core). Sample k is the same draw at
+  every corner.
 - *bench runs*: single ``signoff sim`` runs of the span and overrange benches on the circuit
   of commit 003de1b, extracted core.
 
@@ -306,6 +309,12 @@ the common mode moved from avdd/2 by −0.4, −0.25, −0.1, +0.1, +0.25 and +0
 −0.4 to +0.25 V the span stays within 0.2 pp of its value at avdd/2 and the mid-scale duty within
 0.05 pp. At +0.4 V and slow_cold (avdd = 3.0 V) the span grows by 2.0 pp, because pair A and its
 half tails run out of headroom under avdd. Beyond ±0.4 V was not measured.
+
+A part's offset moves little between the corners. Over the 8 samples that the offset runs take
+at all three corners, the change from typical to slow_cold was 0.02 mV on average and at most
+0.14 mV, from typical to fast_hot 0.15 mV on average and at most 0.29 mV, and from slow_cold to
+fast_hot at most 0.35 mV. The corners move process, supply and temperature together, so this
+is the change of one draw of mismatch from corner to corner, not of supply and temperature alone.
 
 With avdd at 3.0, 3.3 and 3.6 V the offset at typical read −0.03, 0.08 and 0.18 mV (supply
 runs). A ripple on avdd moves vmid and with it the thresholds, while vc is integrated against

@@ -7,6 +7,7 @@ the same files as the transistor runs.
 
 import math
 import os
+import re
 import subprocess
 
 import numpy as np
@@ -88,17 +89,28 @@ def dither_nodeset(corner, path=os.path.join(netlist.ROOT, "spice", "sdm_dither.
     """
     if not os.path.isfile(path):
         raise BlockError(f"no dither netlist {path}")
-    state = {}
+    state, taps = {}, set()
     with open(path) as handle:
         for line in handle:
             fields = line.split()
             if len(fields) >= 5 and fields[0].lower().startswith("xrs") and fields[1].startswith("s"):
                 stage = int(fields[1][1:])
                 state[stage] = 1 if fields[3] == "vss" else 0
+            # the feedback's transmission gates drive x from the taps' nodes
+            if len(fields) >= 5 and fields[1] == "x" and fields[2] not in ("ph", "phb"):
+                for net in fields[2:4]:
+                    match = re.fullmatch(r"[qs](\d+)b?", net)
+                    if match:
+                        taps.add(int(match.group(1)))
     if sorted(state) != list(range(1, len(state) + 1)) or len(state) < 2:
         raise BlockError(f"{path}: no reset device on every stage")
+    if len(taps) != 2 or not taps <= set(state):
+        raise BlockError(f"{path}: the feedback's taps are not two stages ({sorted(taps)})")
+    feedback = state[min(taps)] ^ state[max(taps)]
     high = corner.vdd
-    values = []
+    values = [f"v(xdut.xdither.x)={feedback * high:g}", f"v(xdut.xdither.m1)={feedback * high:g}",
+              f"v(xdut.xdither.mb1)={(1 - feedback) * high:g}",
+              f"v(xdut.xdither.q{max(taps)}b)={(1 - state[max(taps)]) * high:g}"]
     for stage, bit in state.items():
         values += [f"v(xdut.xdither.q{stage})={bit * high:g}", f"v(xdut.xdither.s{stage})={(1 - bit) * high:g}"]
         if stage > 1:

@@ -3,7 +3,7 @@ transistor samples. Writes model/procedure_limits.json and doc/procedure_results
 
     python3 -m model.procedure SIGNOFF_FOLDER PARAMS_JSON [PARAMS_JSON ...]
 
-SIGNOFF_FOLDER is the output folder of a whole signoff run of signoff/sdm.toml (its offset and
+SIGNOFF_FOLDER is the output folder of a signoff run or sim of signoff/sdm.toml (its offset and
 idle_freq_mismatch samples); each PARAMS_JSON is a model bench's parameter file at one corner.
 """
 
@@ -203,8 +203,8 @@ def main(argv):
 
     lines = ["Test procedure on model and transistor samples", "=" * 46, "",
              "This file is written by ``make procedure`` (model/procedure.py) from the model's",
-             f"parameters at {', '.join(p.corner for p in corners)} and from the mismatch samples of the signoff",
-             f"run in ``{os.path.relpath(argv[1], netlist.ROOT) if argv[1].startswith(netlist.ROOT) else argv[1]}``.",
+             f"parameters at {', '.join(p.corner for p in corners)} and from the offset and idle mismatch",
+             f"samples under ``{os.path.relpath(argv[1], netlist.ROOT) if argv[1].startswith(netlist.ROOT) else argv[1]}``.",
              "",
              "Guard band", "----------", "",
              f"The smallest slope of duty against input over the corners is {slope_min:.4f} %/mV, so 6 mV",

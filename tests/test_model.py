@@ -339,7 +339,10 @@ def test_locked_register_gives_a_short_recurrence():
 def test_dither_nodeset_follows_the_reset_devices(tmp_path):
     netlist_file = tmp_path / "dither.sp"
     netlist_file.write_text("xrs1 s1 en_ab vss vss sg13_hv_nmos w=0.6u l=0.45u\n"
-                            "xrs2 s2 en_a avdd avdd sg13_hv_pmos w=0.6u l=0.45u\n")
+                            "xrs2 s2 en_a avdd avdd sg13_hv_pmos w=0.6u l=0.45u\n"
+                            "xtm1n x phb m1 vss sg13_hv_nmos w=0.6u l=0.45u\n"
+                            "xtxan x s1 q2 vss sg13_hv_nmos w=0.6u l=0.45u\n"
+                            "xtxbn x q1 q2b vss sg13_hv_nmos w=0.6u l=0.45u\n")
 
     class Corner:
         vdd = 3.0
@@ -347,11 +350,27 @@ def test_dither_nodeset_follows_the_reset_devices(tmp_path):
     line = blocks.dither_nodeset(Corner(), str(netlist_file))
     assert "v(xdut.xdither.q1)=3 " in line and "v(xdut.xdither.s1)=0 " in line
     assert "v(xdut.xdither.q2)=0 " in line and "v(xdut.xdither.m2)=3 " in line
+    # 1 xor 0 feeds stage 1's master
+    assert "v(xdut.xdither.x)=3 " in line and "v(xdut.xdither.mb1)=0 " in line
+    assert "v(xdut.xdither.q2b)=3 " in line
 
 
 def test_dither_nodeset_without_reset_devices_fails(tmp_path):
     netlist_file = tmp_path / "dither.sp"
-    netlist_file.write_text("xrs2 s2 en_a avdd avdd sg13_hv_pmos w=0.6u l=0.45u\n")
+    netlist_file.write_text("xrs2 s2 en_a avdd avdd sg13_hv_pmos w=0.6u l=0.45u\n"
+                            "xtxan x s1 q2 vss sg13_hv_nmos w=0.6u l=0.45u\n")
+
+    class Corner:
+        vdd = 3.0
+
+    with pytest.raises(blocks.BlockError):
+        blocks.dither_nodeset(Corner(), str(netlist_file))
+
+
+def test_dither_nodeset_without_feedback_taps_fails(tmp_path):
+    netlist_file = tmp_path / "dither.sp"
+    netlist_file.write_text("xrs1 s1 en_ab vss vss sg13_hv_nmos w=0.6u l=0.45u\n"
+                            "xrs2 s2 en_a avdd avdd sg13_hv_pmos w=0.6u l=0.45u\n")
 
     class Corner:
         vdd = 3.0

@@ -202,10 +202,10 @@ above it, and the core measures 115 by 97 µm.
 `signoff run signoff/core.toml` (kind analog) runs the kit's KLayout DRC deck and
 the LVS match on the three cells, and a short bench on the extracted sdm_core (OTA1's
 offset over a pair of swap phases while OTA2 switches vo into R0). The project's own
-script `layout/rules.py` measures LU.b and the wide-metal spacing rule on the core.
-signoff runs a command bench only when it reads a netlist, so its two rows stand in
-signoff/pending with a `tool:` reason, and tests/test_core_layout.py holds the same
-figures in CI.
+script `layout/rules.py` measures LU.b and the wide-metal spacing rule on the core. It runs
+as the bench `rules` in signoff/sdm.toml, a command bench with no cell and a no_corners
+reason, because a configuration of kind analog runs only command benches that read a
+netlist, and the rows lub_max and wide_metal_space hold its two figures.
 
 ## Error model
 
@@ -325,7 +325,9 @@ from dout's duty at zero input over 256 periods, the span at ±200 mV, the thres
 on tpin with the loop frozen by ±0.45 V, and mode 01 at 0 V. Its limits come from the model
 (model/procedure_limits.json, written by `make procedure`). The bench `procedure` runs the whole
 sequence on transistors in one transient at each corner and prints every reading with its
-limits, and the row procedure_steps holds the number of failed steps at 0.
+limits, and the row procedure_steps holds the number of failed steps at 0; a failed run names
+its failed steps. The offset screen's guard band is three times the root sum square of the
+count's worst error with the dither (row timer_error) and of the input noise over 256 periods.
 doc/procedure_results.rst reports the procedure on 500 model samples spread as the mismatch runs
 show, on 500 with four times the offset sigma, and on the 40 transistor samples of the offset
 row.
@@ -349,7 +351,8 @@ loop at −200 mV at ss devices with bcs passives (doc/notes/full_scale_stall.rs
 
 The tester changes tsel only while en is low. Thresholds and swing are read on tpin
 with the loop frozen by a ±0.45 V input (modes 10 and 11), after five time constants
-of the pin load. Mode 01 (vc on tpin) may be used only for inputs from 0 to +150 mV.
+of the pin load. With the loop running, vx on the loaded pin loses its hysteresis: dout
+chattered at 7.7 MHz at slow_cold and the loop stopped at fast_hot (doc/test_procedure.rst). Mode 01 (vc on tpin) may be used only for inputs from 0 to +150 mV.
 At −150 mV at fast_hot the 1 MΩ of the tester takes the charging current and the loop
 stops, while −80 mV still runs (doc/notes/mode01_stall.rst).
 
@@ -364,7 +367,8 @@ loop, about 7 minutes a corner) and the model bench (block runs and 30.5 µs of 
 whole loop, about 5 minutes a corner) are the longest single runs.
 
 The open items are listed in signoff/pending and printed by `make test` before the
-run. Only the two `tool:` rows of signoff/core.toml stand there now.
+run. The list is empty: the rule script's two rows, which stood there with a `tool:`
+reason, are judged by signoff in signoff/sdm.toml as a command bench with no cell.
 
 ## Running it
 
