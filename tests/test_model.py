@@ -355,22 +355,15 @@ def test_dither_nodeset_follows_the_reset_devices(tmp_path):
     assert "v(xdut.xdither.q2b)=3 " in line
 
 
-def test_dither_nodeset_without_reset_devices_fails(tmp_path):
+@pytest.mark.parametrize("text", [
+    # stage 1 has no reset device
+    "xrs2 s2 en_a avdd avdd sg13_hv_pmos w=0.6u l=0.45u\nxtxan x s1 q2 vss sg13_hv_nmos w=0.6u l=0.45u\n",
+    # no feedback gate drives x
+    "xrs1 s1 en_ab vss vss sg13_hv_nmos w=0.6u l=0.45u\nxrs2 s2 en_a avdd avdd sg13_hv_pmos w=0.6u l=0.45u\n",
+])
+def test_dither_nodeset_of_an_incomplete_register_fails(tmp_path, text):
     netlist_file = tmp_path / "dither.sp"
-    netlist_file.write_text("xrs2 s2 en_a avdd avdd sg13_hv_pmos w=0.6u l=0.45u\n"
-                            "xtxan x s1 q2 vss sg13_hv_nmos w=0.6u l=0.45u\n")
-
-    class Corner:
-        vdd = 3.0
-
-    with pytest.raises(blocks.BlockError):
-        blocks.dither_nodeset(Corner(), str(netlist_file))
-
-
-def test_dither_nodeset_without_feedback_taps_fails(tmp_path):
-    netlist_file = tmp_path / "dither.sp"
-    netlist_file.write_text("xrs1 s1 en_ab vss vss sg13_hv_nmos w=0.6u l=0.45u\n"
-                            "xrs2 s2 en_a avdd avdd sg13_hv_pmos w=0.6u l=0.45u\n")
+    netlist_file.write_text(text)
 
     class Corner:
         vdd = 3.0
