@@ -80,49 +80,40 @@ Xdut inp inn iref en tsel1 tsel0 tpin dout avdd dvdd 0 {' '.join(netlist.INNER)}
 """
 
 
-def dither_nodeset(corner, path=os.path.join(netlist.ROOT, "spice", "sdm_dither.sp")):
-    """.nodeset of the dither's register at its reset state, with ph low.
+def dither_code_zero(path=os.path.join(netlist.ROOT, "spice", "sdm_dither.sp")):
+    """The dither's fixed resistor alone, in the top level's nets: R1 as it is at code 0.
 
-    With en held high from the start, the register's latches have no single operating point, and
-    the DC runs fail to find one. The reset devices say which state en low would set: a stage
-    whose slave node is pulled to vss holds 1, one pulled to avdd holds 0.
+    The register's latches have no single operating point with en held high, and the DC, AC and
+    noise runs fail to find one at some corners, so those runs leave the dither out and keep
+    its segment at code 0, where every switch is open and only the fixed resistor (xrb) remains.
+    OTA1's currents, the capacitance on vc and OTA1's noise do not depend on the code.
     """
     if not os.path.isfile(path):
         raise BlockError(f"no dither netlist {path}")
-    state, taps = {}, set()
+    ports, fixed = None, None
     with open(path) as handle:
         for line in handle:
-            fields = line.split()
-            if len(fields) >= 5 and fields[0].lower().startswith("xrs") and fields[1].startswith("s"):
-                stage = int(fields[1][1:])
-                state[stage] = 1 if fields[3] == "vss" else 0
-            # the feedback's transmission gates drive x from the taps' nodes
-            if len(fields) >= 5 and fields[1] == "x" and fields[2] not in ("ph", "phb"):
-                for net in fields[2:4]:
-                    match = re.fullmatch(r"[qs](\d+)b?", net)
-                    if match:
-                        taps.add(int(match.group(1)))
-    if sorted(state) != list(range(1, len(state) + 1)) or len(state) < 2:
-        raise BlockError(f"{path}: no reset device on every stage")
-    if len(taps) != 2 or not taps <= set(state):
-        raise BlockError(f"{path}: the feedback's taps are not two stages ({sorted(taps)})")
-    feedback = state[min(taps)] ^ state[max(taps)]
-    high = corner.vdd
-    values = [f"v(xdut.xdither.x)={feedback * high:g}", f"v(xdut.xdither.m1)={feedback * high:g}",
-              f"v(xdut.xdither.mb1)={(1 - feedback) * high:g}",
-              f"v(xdut.xdither.q{max(taps)}b)={(1 - state[max(taps)]) * high:g}"]
-    for stage, bit in state.items():
-        values += [f"v(xdut.xdither.q{stage})={bit * high:g}", f"v(xdut.xdither.s{stage})={(1 - bit) * high:g}"]
-        if stage > 1:
-            # the master is open while ph is low and follows the stage before
-            before = state[stage - 1]
-            values += [f"v(xdut.xdither.m{stage})={before * high:g}", f"v(xdut.xdither.mb{stage})={(1 - before) * high:g}"]
-    return ".nodeset " + " ".join(values) + "\n"
+            fields = re.sub(r"\s\$.*$", "", line).split()
+            if fields[:2] == [".subckt", "sdm_dither"]:
+                ports = fields[2:]
+            elif fields and fields[0].lower() == "xrb":
+                fixed = fields
+    if ports is None or fixed is None:
+        raise BlockError(f"{path} has no subcircuit sdm_dither with a fixed resistor xrb")
+    nets = netlist.instance("Xdither").split()[1:1 + len(ports)]
+    if len(nets) != len(ports):
+        raise BlockError("the top level's dither instance does not match its subcircuit's ports")
+    mapping = dict(zip(ports, nets))
+    missing = [net for net in fixed[1:4] if net not in mapping]
+    if missing:
+        raise BlockError(f"xrb reaches {', '.join(missing)}, which are not ports of sdm_dither")
+    return " ".join(["Xdither_code0"] + [mapping[net] for net in fixed[1:4]] + fixed[4:]) + "\n"
 
 
 def held(corner, noise_input=False):
     """vo held at vmid + swing, vc at vmid through Vhold, the phase forced."""
-    return fixture(corner, netlist.opened("sdm_open", ["Xphase"])) + dither_nodeset(corner) + f"""\
+    subckt = netlist.opened("sdm_open", ["Xphase", "Xdither"]).replace(".ends sdm_open", dither_code_zero() + ".ends sdm_open")
+    return fixture(corner, subckt) + f"""\
 .param swing=0.5 phase=0
 Ven en 0 {{dvdd}}
 Vd vd 0 dc 0 ac {1 if noise_input else 0}

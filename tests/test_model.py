@@ -336,37 +336,19 @@ def test_locked_register_gives_a_short_recurrence():
         blocks.cycle_codes(stream[:len(taps)], taps)
 
 
-def test_dither_nodeset_follows_the_reset_devices(tmp_path):
+def test_dither_code_zero_keeps_the_fixed_resistor(tmp_path):
     netlist_file = tmp_path / "dither.sp"
-    netlist_file.write_text("xrs1 s1 en_ab vss vss sg13_hv_nmos w=0.6u l=0.45u\n"
-                            "xrs2 s2 en_a avdd avdd sg13_hv_pmos w=0.6u l=0.45u\n"
-                            "xtm1n x phb m1 vss sg13_hv_nmos w=0.6u l=0.45u\n"
-                            "xtxan x s1 q2 vss sg13_hv_nmos w=0.6u l=0.45u\n"
-                            "xtxbn x q1 q2b vss sg13_hv_nmos w=0.6u l=0.45u\n")
-
-    class Corner:
-        vdd = 3.0
-
-    line = blocks.dither_nodeset(Corner(), str(netlist_file))
-    assert "v(xdut.xdither.q1)=3 " in line and "v(xdut.xdither.s1)=0 " in line
-    assert "v(xdut.xdither.q2)=0 " in line and "v(xdut.xdither.m2)=3 " in line
-    # 1 xor 0 feeds stage 1's master
-    assert "v(xdut.xdither.x)=3 " in line and "v(xdut.xdither.mb1)=0 " in line
-    assert "v(xdut.xdither.q2b)=3 " in line
+    netlist_file.write_text(".subckt sdm_dither ph phb en_a en_ab top bottom avdd vss\n"
+                            "xrb top bottom vss rppd w=0.5u l=8.59u b=0 $ 4.5 kOhm\n"
+                            "xr0 top n0 vss rppd w=0.5u l=549.2u b=0\n.ends\n")
+    line = blocks.dither_code_zero(str(netlist_file))
+    # the subcircuit's top and bottom become the top level's r1m and vmid
+    assert line.split() == ["Xdither_code0", "r1m", "vmid", "vss", "rppd", "w=0.5u", "l=8.59u", "b=0"]
 
 
-@pytest.mark.parametrize("text", [
-    # stage 1 has no reset device
-    "xrs2 s2 en_a avdd avdd sg13_hv_pmos w=0.6u l=0.45u\nxtxan x s1 q2 vss sg13_hv_nmos w=0.6u l=0.45u\n",
-    # no feedback gate drives x
-    "xrs1 s1 en_ab vss vss sg13_hv_nmos w=0.6u l=0.45u\nxrs2 s2 en_a avdd avdd sg13_hv_pmos w=0.6u l=0.45u\n",
-])
-def test_dither_nodeset_of_an_incomplete_register_fails(tmp_path, text):
+def test_dither_without_a_fixed_resistor_fails(tmp_path):
     netlist_file = tmp_path / "dither.sp"
-    netlist_file.write_text(text)
-
-    class Corner:
-        vdd = 3.0
-
+    netlist_file.write_text(".subckt sdm_dither ph phb en_a en_ab top bottom avdd vss\n"
+                            "xr0 top n0 vss rppd w=0.5u l=549.2u b=0\n.ends\n")
     with pytest.raises(blocks.BlockError):
-        blocks.dither_nodeset(Corner(), str(netlist_file))
+        blocks.dither_code_zero(str(netlist_file))
