@@ -53,8 +53,10 @@ crossings: layout
 $(MODEL_RUNS)/typical/params.json: | layout
 	signoff sim $(CONFIG) model --corner typical,slow_cold,fast_hot -j 3 --out $(RECORDS)/model
 
+# The sweep's runs print only the model's frequency, so signoff finds the model rows unmeasured
+# and exits 1. model/records.py reads every run and fails on one that printed nothing.
 $(RECORDS)/sweep/spec/model: | layout
-	MODEL_BLOCKS_ONLY=1 signoff sim $(CONFIG) model --corner typical --at temp=-40,27,85 --at vdd=3.0,3.3,3.6 -j 3 --out $(RECORDS)/sweep
+	-MODEL_BLOCKS_ONLY=1 signoff sim $(CONFIG) model --corner typical --at temp=-40,27,85 --at vdd=3.0,3.3,3.6 -j 3 --out $(RECORDS)/sweep
 
 records: $(MODEL_RUNS)/typical/params.json $(RECORDS)/sweep/spec/model
 	python3 -m model.records $(MODEL_RUNS)/typical/params.json $(RECORDS)/sweep

@@ -8,8 +8,8 @@ temperature. Every figure here comes from the model, not from a transistor run.
 Transfer curve
 --------------
 
-81 DC inputs from -200 to +200 mV give a span of 68.46 pp and an endpoint INL of
-0.094 % of span.
+81 DC inputs from -200 to +200 mV give a span of 68.45 pp and an endpoint INL of
+0.085 % of span.
 
 .. list-table::
    :header-rows: 1
@@ -18,38 +18,38 @@ Transfer curve
      - Duty (%)
      - INL (% of span)
    * - -200
-     - 15.811
+     - 15.812
      - +0.0000
    * - -150
-     - 24.328
-     - -0.0605
+     - 24.326
+     - -0.0615
    * - -100
-     - 32.884
-     - -0.0633
+     - 32.879
+     - -0.0669
    * - -50
-     - 41.465
-     - -0.0290
+     - 41.457
+     - -0.0358
    * - 0
-     - 50.059
-     - +0.0228
+     - 50.046
+     - +0.0128
    * - 50
-     - 58.648
-     - +0.0685
+     - 58.634
+     - +0.0580
    * - 100
-     - 67.223
-     - +0.0930
+     - 67.208
+     - +0.0835
    * - 150
-     - 75.770
-     - +0.0767
+     - 75.756
+     - +0.0705
    * - 200
-     - 84.275
+     - 84.264
      - +0.0000
 
 Sine
 ----
 
 A -6 dBFS (100 mV) 1 kHz sine over 64 ms, counted by the 64 MHz timer over every pair of
-periods, gives an SNDR of 49.5 dB in a 2 kHz band, with the input noise of the
+periods, gives an SNDR of 47.4 dB in a 2 kHz band, with the input noise of the
 .noise estimate added.
 
 Idle frequency over supply and temperature
@@ -65,14 +65,49 @@ Model idle frequency in MHz, tt devices and typical passives.
      - 27 °C
      - 85 °C
    * - 3.0
-     - 1.038
-     - 1.050
-     - 1.063
+     - 1.039
+     - 1.051
+     - 1.065
    * - 3.3
-     - 1.030
-     - 1.042
-     - 1.056
+     - 1.031
+     - 1.043
+     - 1.057
    * - 3.6
-     - 1.022
-     - 1.035
-     - 1.049
+     - 1.024
+     - 1.036
+     - 1.050
+
+Timer count against window length
+---------------------------------
+
+Worst rms error of the 64 MHz count at zero input, odd and even periods apart, over idle
+periods from 43 to 107 timer cycles in 0.01-cycle steps, 256 clock phases and window starts
+each, in pp of duty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Periods
+     - Dither running
+     - Dither held at its reset code
+   * - 8
+     - 0.412
+     - 1.163
+   * - 16
+     - 0.303
+     - 1.163
+   * - 32
+     - 0.213
+     - 1.163
+   * - 64
+     - 0.153
+     - 1.163
+   * - 128
+     - 0.120
+     - 1.163
+   * - 256
+     - 0.086
+     - 1.163
+   * - 512
+     - 0.065
+     - 1.163
