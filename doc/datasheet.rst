@@ -116,10 +116,10 @@ The corners are typical (tt, 3.3 V, 1.2 V, 27 °C), slow_cold (ss, wcs passives,
 −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 1.32 V, 85 °C). Minimum and maximum are over
 those three corners unless a row names fewer. Each figure names its run and its view:
 
-- *CI 003de1b*: the whole ``.ci/run`` on a clean clone at commit 003de1b. Rows of the whole
+- *CI 9a1aa34*: the whole ``.ci/run`` on a clean clone at commit 9a1aa34. Rows of the whole
   loop simulate the extracted core (sdm_core, capacitance only) with every other block as
   its schematic (view *extracted core*). Block benches simulate schematics (view *schematic*).
-- *CI 003de1b, model*: the model bench in the same run, whose block runs and transistor loop
+- *CI 9a1aa34, model*: the model bench in the same run, whose block runs and transistor loop
   use the extracted core as well. Its figures come from the model or from its block runs.
 - *records*: ``make records``, the model alone (doc/model_records.rst).
 - *procedure*: ``make procedure`` (doc/procedure_results.rst).
@@ -148,41 +148,59 @@ Electrical characteristics
      - Max
      - Run, view
    * - Idle frequency
-     - 0 V input
-     - 0.864 MHz
-     - 1.037 MHz
-     - 1.280 MHz
-     - CI 003de1b, extracted core
+     - 0 V input, first pairs after en
+     - 0.870 MHz
+     - 1.043 MHz
+     - 1.287 MHz
+     - CI 9a1aa34, extracted core
    * - Idle frequency with mismatch
      - mean ∓ 3σ of 10 samples
-     - 0.799 MHz
+     - 0.806 MHz
      -
-     - 1.350 MHz
-     - CI 003de1b, extracted core
+     - 1.357 MHz
+     - CI 9a1aa34, extracted core
+   * - Period dither
+     - peak to peak over the 511-pair cycle
+     -
+     - 5.0 % of R1
+     -
+     - CI 9a1aa34, model
+   * - Count error of 256 periods at 0 V
+     - worst rms over idle periods of 43 to 107 timer cycles
+     -
+     - 0.086 pp
+     - 0.091 pp, 0.1 pp (limit)
+     - CI 9a1aa34, model
+   * - Count error without the dither
+     - the same sweep, dither held
+     -
+     - 1.16 pp
+     -
+     - CI 9a1aa34, model
    * - Duty at 0 V
      -
      -
-     - 50.01 %
+     - 50.03 %
      -
-     - CI 003de1b, extracted core
+     - CI 9a1aa34, extracted core
    * - Offset, \|mean\| + 3σ
      - 40 samples, typical
      -
-     - 2.54 mV
+     - 2.53 mV
      - 6 mV (limit)
-     - CI 003de1b, extracted core
+     - CI 9a1aa34, extracted core
    * - Offset mean and σ
      - 40 samples, typical
      -
-     - −0.13 mV, 0.81 mV
+     - −0.02 mV, 0.84 mV
      -
-     - CI 003de1b, extracted core
+     - CI 9a1aa34, extracted core
    * - Offset, \|mean\| + 3σ, extreme corners
      - 8 samples each
      -
-     -
-     - 2.60 mV
-     - CI 003de1b, extracted core
+     - 2.91 mV (slow_cold)
+     - 3.10 mV (fast_hot)
+     - CI 9a1aa34, extracted core
    * - Offset change with avdd, DC
      - 3.0 to 3.6 V, typical
      -
@@ -194,115 +212,121 @@ Electrical characteristics
      - 4.40 mV
      - 4.69 mV
      - 4.84 mV, 10 mV (limit)
-     - supply runs
+     - CI 9a1aa34, extracted core
    * - Offset with 50 mV at 100 kHz on avdd
      - mean over whole ripple cycles
      - 0.01 mV
      - 0.01 mV
      - 0.20 mV
-     - supply runs
+     - CI 9a1aa34, extracted core
    * - Duty span, −200 to +200 mV
      -
      - 65.7 pp
      - 68.5 pp
      - 72.0 pp
-     - CI 003de1b, extracted core
+     - CI 9a1aa34, extracted core
    * - Slope at 0 V
      -
      - 0.165 %/mV
-     - 0.175 %/mV
-     - 0.180 %/mV
-     - CI 003de1b, model
+     - 0.172 %/mV
+     - 0.181 %/mV
+     - CI 9a1aa34, model
    * - Duty INL, endpoint
      - 9 inputs, typical
      -
-     - 0.087 % of span
+     - 0.084 % of span
      -
-     - CI 003de1b, extracted core
+     - CI 9a1aa34, extracted core
    * - Duty INL, endpoint
      - 81 inputs, typical
      -
      - see records
      -
      - records
+   * - INL added by the mirrors' alternation
+     - 40 samples, odd and even periods apart (pairs pooled)
+     -
+     - 0.013 % (0.058 %)
+     - 0.069 % (0.32 %)
+     - CI 9a1aa34, extracted core and model
    * - Per-period tracking of a 20 kHz, 150 mV sine
      - typical
      -
-     - 0.135 pp
+     - 0.358 pp
      -
-     - CI 003de1b, extracted core
+     - CI 9a1aa34, extracted core
    * - First full period after en
      - 0 V input
-     - 2.77 µs
-     - 3.08 µs
-     - 3.35 µs
-     - CI 003de1b, extracted core
+     - 2.78 µs
+     - 3.09 µs
+     - 3.36 µs
+     - CI 9a1aa34, extracted core
    * - Supply current, en high
      - avdd, dvdd and iref, typical
      -
-     - 92.8 µA
+     - 93.2 µA
      - 120 µA (limit)
-     - CI 003de1b, extracted core
+     - CI 9a1aa34, extracted core
    * - Supply current, en low
      - avdd and dvdd
      - 0.13 µA
      - 0.17 µA
      - 0.32 µA
-     - CI 003de1b, extracted core
+     - CI 9a1aa34, extracted core
    * - dout while en low
      -
      -
-     - 0.28 mV
-     - 0.72 mV
-     - CI 003de1b, extracted core
+     - 0.36 mV
+     - 0.71 mV
+     - CI 9a1aa34, extracted core
    * - Loop delay, threshold crossing to turn of vc
      - mean, 0 V
-     - 12.6 ns
+     - 12.5 ns
      - 14.5 ns
-     - 15.0 ns
-     - CI 003de1b, extracted core
+     - 15.3 ns
+     - CI 9a1aa34, extracted core
    * - Thresholds vx − vmid
-     - frozen, no pin load
-     - ±222 to ±232 mV
-     - +241, −250 mV
-     - ±258 to ±267 mV
-     - CI 003de1b, model
+     - frozen, no pin load, dither at its reset code
+     - ±226 to ±236 mV
+     - +245, −254 mV
+     - ±262 to ±271 mV
+     - CI 9a1aa34, model
    * - Swing vo − vmid
      - frozen, no pin load
      - ±463 to ±477 mV
      - +503, −512 mV
      - ±541 to ±544 mV
-     - CI 003de1b, model
+     - CI 9a1aa34, model
    * - vmid peak deviation at the edges
      - 0 V
-     - 18.9 mV
-     - 19.9 mV
-     - 20.2 mV
-     - CI 003de1b, extracted core
+     - 20.1 mV
+     - 20.8 mV
+     - 21.0 mV
+     - CI 9a1aa34, extracted core
    * - Test mux leakage into vc
      - fast_hot, tpin at 0 V or avdd
      -
      -
      - 1.3 pA
-     - CI 003de1b, schematic
+     - CI 9a1aa34, schematic
    * - Input-referred noise, 10 Hz to 2 kHz
      - estimate from .noise
      - 127 µV
      - 133 µV
      - 135 µV
-     - CI 003de1b, model
+     - CI 9a1aa34, model
    * - Input-referred noise density at 1 kHz
      - estimate from .noise
      - 1.55 µV/√Hz
      - 1.62 µV/√Hz
      - 1.65 µV/√Hz
-     - CI 003de1b, model
+     - CI 9a1aa34, model
    * - SNDR, −6 dBFS 1 kHz sine, 2 kHz band
-     - 64 MHz timer over pairs
+     - 64 MHz timer over pairs, odd and even apart
      - 47.4 dB
-     - 49.5 dB
-     -
-     - CI 003de1b, model
+     - 47.4 dB
+     - 48.4 dB
+     - CI 9a1aa34, model
 
 The input common-mode range was measured with the span bench at slow_cold and fast_hot, with
 the common mode moved from avdd/2 by −0.4, −0.25, −0.1, +0.1, +0.25 and +0.4 V (bench runs). From
@@ -337,7 +361,8 @@ The model runs each ramp of vc between the trip levels at the slope that OTA1's 
 with the loop delay after each trip and the currents of each swap phase. Its parameters come
 from block runs at the same corner (OTA1's DC currents in both phases, the capacitance on vc, the
 trip levels and delays from vc ramped at the model's own slopes, and the .noise density). The same
-bench runs the whole loop on transistors. The figures are from CI 003de1b.
+bench runs the whole loop on transistors, and the model's window starts on the same rise of dout
+counted from enable, so both meet the same codes of the dither. The figures are from CI 9a1aa34.
 
 .. list-table::
    :header-rows: 1
@@ -345,25 +370,30 @@ bench runs the whole loop on transistors. The figures are from CI 003de1b.
    * - Corner
      - Model idle
      - Transistor idle
-     - Frequency error
+     - Worst frequency error (−150, 0, +150 mV)
      - Worst duty error (−150, 0, +150 mV)
+     - Count error, 256 periods
    * - typical
-     - 1.0418 MHz
-     - 1.0372 MHz
-     - 0.44 %
-     - 0.045 pp
+     - 1.0539 MHz
+     - 1.0434 MHz
+     - 1.08 %
+     - 0.072 pp
+     - 0.086 pp
    * - slow_cold
-     - 0.8685 MHz
-     - 0.8644 MHz
-     - 0.48 %
-     - 0.071 pp
+     - 0.8790 MHz
+     - 0.8696 MHz
+     - 1.08 %
+     - 0.045 pp
+     - 0.086 pp
    * - fast_hot
-     - 1.2876 MHz
-     - 1.2799 MHz
-     - 0.60 %
-     - 0.077 pp
+     - 1.3017 MHz
+     - 1.2891 MHz
+     - 1.86 %
+     - 0.083 pp
+     - 0.091 pp
 
-The limits are 5 % and 1 pp.
+The model reads the frequency 1 to 2 % off, fast at 0 V at every corner and at ±150 mV at
+typical and fast_hot (doc/notes/model_frequency.rst). The limits are 5 % and 1 pp.
 
 Counting dout
 -------------
@@ -426,8 +456,8 @@ Past about ±0.29 V (x = gA·vin/I_B = 1) OTA1's net current into C_int no longe
 loop stops with vo at one rail and dout static, high for a positive input and low for a negative
 one. The test modes use this at ±0.45 V to freeze the loop. When the input returns to 0 V after
 +0.45 V, vc has to come back from beyond the threshold, and the first full period of dout ends
-3.46 µs after the input's return at slow_cold (2.76 µs at fast_hot, 3.12 µs at typical), with
-the duty of the following periods at 50.02 % (CI 003de1b, row overrange_recovery, extracted
+3.47 µs after the input's return at slow_cold (2.77 µs at fast_hot, 3.12 µs at typical), with
+the duty of the following periods at 50.03 % (CI 9a1aa34, row overrange_recovery, extracted
 core).
 
 Test modes
@@ -451,7 +481,7 @@ doc/test_procedure.rst gives the tester's sequence and its limits.
      - at most 1 µA
    * - Offset screen, 256 periods at 0 V
      - duty
-     - 50 ± 0.890 %
+     - 50 ± 0.706 %
    * - Idle frequency
      - frequency
      - 0.603 to 1.4925 MHz
@@ -460,10 +490,10 @@ doc/test_procedure.rst gives the tester's sequence and its limits.
      - 50.5 to 93.5 pp
    * - Thresholds, mode 10
      - difference of the frozen readings
-     - 391.2 to 567.1 mV
+     - 398.5 to 576.1 mV
    * - Swing, mode 11
      - difference of the frozen readings
-     - 786.1 to 1137.5 mV
+     - 787.2 to 1136.2 mV
    * - Mode 01 at 0 V
      - whole periods in 50 µs
      - at least 2
@@ -476,6 +506,8 @@ Plots
 .. image:: plots/idle_freq.png
 
 .. image:: plots/offset_histogram.png
+
+The offset histogram is drawn from the offset runs (40 samples at typical, commit 5d19c16).
 
 .. image:: plots/sine_spectrum.png
 

@@ -49,8 +49,8 @@ Sine
 ----
 
 A -6 dBFS (100 mV) 1 kHz sine over 64 ms, counted by the 64 MHz timer over every pair of
-periods, gives an SNDR of 47.4 dB in a 2 kHz band, with the input noise of the
-.noise estimate added.
+periods, odd and even periods apart, gives an SNDR of 47.4 dB in a 2 kHz band, with the
+input noise of the .noise estimate added (noise seed 1; other seeds move it by about 1 dB).
 
 Idle frequency over supply and temperature
 ------------------------------------------

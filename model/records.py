@@ -118,8 +118,8 @@ def main(argv):
                   f"     - {inl[index] * 100:+.4f}"]
     lines += ["", "Sine", "----", "",
               "A -6 dBFS (100 mV) 1 kHz sine over 64 ms, counted by the 64 MHz timer over every pair of",
-              f"periods, gives an SNDR of {sndr:.1f} dB in a 2 kHz band, with the input noise of the",
-              ".noise estimate added.", "",
+              f"periods, odd and even periods apart, gives an SNDR of {sndr:.1f} dB in a 2 kHz band, with the",
+              "input noise of the .noise estimate added (noise seed 1; other seeds move it by about 1 dB).", "",
               "Idle frequency over supply and temperature", "------------------------------------------", "",
               "Model idle frequency in MHz, tt devices and typical passives.", "",
               ".. list-table::", "   :header-rows: 1", "", "   * - avdd (V)"]

@@ -4,12 +4,13 @@ Model frequency against the transistors
 What was seen
 -------------
 
-The model reads the loop's frequency fast at every input. Before the dither the model
-bench gave 0.60 % at 0 V and 1.34 and 1.55 % at +150 and -150 mV at fast_hot
-(``signoff sim signoff/sdm.toml model --corner fast_hot``, read back from its run folder).
-With the dither the bench compares all three inputs, and the worst came to 1.08 %
-(typical), 1.03 % (slow_cold) and 1.86 % (fast_hot), at +150 or -150 mV. The duty agrees
-within 0.09 pp at every input.
+The model reads the loop's frequency fast at most inputs. Before the dither the model bench
+gave 0.60 % at 0 V and 1.34 and 1.55 % at +150 and -150 mV at fast_hot (``signoff sim
+signoff/sdm.toml model --corner fast_hot``, read back from its run folder).
+With the dither the bench compares all three inputs (CI run at commit 9a1aa34). The worst
+came to 1.08 % at typical (+150 mV), 1.08 % at slow_cold (0 V) and 1.86 % at fast_hot
+(+150 mV). At slow_cold the model reads 1.1 % fast at 0 V but 0.3 to 0.4 % slow at
+-+150 mV. The duty agrees within 0.09 pp at every input.
 
 What was checked
 ----------------

@@ -21,38 +21,37 @@ at most 6 mV.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone at commit 003de1b, which
-ran `signoff run` on signoff/core.toml and signoff/sdm.toml. signoff/sdm.toml ended
-SIGNOFF PASS, with its 30 rows met and its three planted faults caught.
-signoff/core.toml ended SIGNOFF OPEN, because the two rows of our own rule script
-stand in signoff/pending with a `tool:` reason (see Layout). The whole-loop rows and
-the model bench simulate the extracted sdm_core (capacitance only, from
-build/layout/sdm_core.gds) with every other block as its schematic. signoff's own
-table calls these rows "met on the schematic", because a configuration of kind models
-judges rows on its cells' netlists. The block rows (otaint, outbuf, lvlup, phase)
-simulate schematics only. The worst value over the corners that the row names is
-given, with the corner where it occurs. Corners are typical (tt, 3.3 V, 1.2 V, 27 °C),
-slow_cold (ss, wcs passives, 3.0 V, 1.08 V, −40 °C) and fast_hot (ff, bcs passives,
-3.6 V, 1.32 V, 85 °C).
+Every figure below comes from `.ci/run` on a clean clone at commit 9a1aa34, which ran
+`signoff run` on signoff/core.toml and signoff/sdm.toml. Both ended SIGNOFF PASS:
+signoff/sdm.toml with its 38 rows met and its four planted faults caught, signoff/core.toml
+with DRC, LVS and its row met and its planted fault caught. signoff/pending is empty. The
+whole-loop rows and the model bench simulate the extracted sdm_core (capacitance only, from
+build/layout/sdm_core.gds) with every other block as its schematic, the period dither
+included. signoff's own table calls these rows "met on the schematic", because a
+configuration of kind models judges rows on its cells' netlists. The block rows (otaint,
+outbuf, lvlup, phase, dither) simulate schematics only. The worst value over the corners
+that the row names is given, with the corner where it occurs. Corners are typical (tt,
+3.3 V, 1.2 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, 1.08 V, −40 °C) and fast_hot (ff,
+bcs passives, 3.6 V, 1.32 V, 85 °C).
 
 | Row | Bench | Limit | Result | At | View |
 |---|---|---|---|---|---|
-| idle_freq | idle | 0.6 to 1.5 MHz | 0.864 to 1.280 MHz | slow_cold, fast_hot | extracted core |
-| duty_inl | inl | ≤ 0.5 % of span | 0.087 % | typical | extracted core |
-| offset, \|mean\| + 3σ | offset | ≤ 6 mV | 2.54 mV over 40 samples (mean −0.13 mV, σ 0.81 mV) | typical | extracted core |
+| idle_freq | idle | 0.6 to 1.5 MHz | 0.870 to 1.287 MHz | slow_cold, fast_hot | extracted core |
+| duty_inl | inl | ≤ 0.5 % of span | 0.084 % | typical | extracted core |
+| offset, \|mean\| + 3σ | offset | ≤ 6 mV | 2.53 mV over 40 samples (mean −0.02 mV, σ 0.84 mV) | typical | extracted core |
 | mux_leakage | leak | ≤ 100 pA | 1.3 pA | fast_hot | schematic |
-| first_period | startup | ≤ 5 µs | 3.35 µs | slow_cold | extracted core |
-| supply_current | supply | ≤ 120 µA | 92.8 µA | typical | extracted core |
-| modulation | sine | ≤ 1 pp | 0.135 pp | typical | extracted core |
+| first_period | startup | ≤ 5 µs | 3.36 µs | slow_cold | extracted core |
+| supply_current | supply | ≤ 120 µA | 93.2 µA | typical | extracted core |
+| modulation | sine | ≤ 1 pp | 0.358 pp | typical | extracted core |
 | duty_span | span | 50 to 94 pp | 65.7 to 72.0 pp | slow_cold, fast_hot | extracted core |
-| model_freq | model | ≤ 5 % | 0.44 %, 0.48 %, 0.60 % | typical, slow_cold, fast_hot | model against extracted core |
-| model_duty | model | ≤ 1 pp | 0.045, 0.071, 0.077 pp | typical, slow_cold, fast_hot | model against extracted core |
-| model_sndr (stretch) | model | ≥ 45 dB | 49.5 dB | typical | model |
-| logic_bench | logic | 0 | 0 failures over 1387 windows in 20 cases | | RTL in Icarus |
+| model_freq | model | ≤ 5 % | 1.08 %, 1.08 %, 1.86 % | typical, slow_cold, fast_hot | model against extracted core |
+| model_duty | model | ≤ 1 pp | 0.072, 0.045, 0.083 pp | typical, slow_cold, fast_hot | model against extracted core |
+| model_sndr (stretch) | model | ≥ 45 dB | 47.4 dB | typical | model |
+| logic_bench | logic | 0 | 0 failures over 1584 windows in 27 cases | | RTL in Icarus |
 | logic_reset | logic | 0 | 0 unknown outputs | | RTL in Icarus |
-| flow_violations | flow | 0 | 0 | | routed, 681 cells |
+| flow_violations | flow | 0 | 0 | | routed, 1301 cells |
 | setup_slack | flow | ≥ 0 ns | 2.79 ns | slow Liberty, 5 % derate | routed |
-| hold_slack | flow | ≥ 0 ns | 0.109 ns | fast Liberty, 5 % derate | routed |
+| hold_slack | flow | ≥ 0 ns | 0.118 ns | fast Liberty, 5 % derate | routed |
 
 The drawn core, from the same run:
 
@@ -62,42 +61,48 @@ The drawn core, from the same run:
 | LVS | match | sdm_core 57 devices and 12 ports, sdm_ota_int 44 and 10, sdm_ota 12 and 6 |
 | wiring capacitance (pex) | | 596 fF in sdm_core |
 | core_pair_offset (core bench) | ±3 mV | −0.24 to +0.04 mV over the three corners, extracted |
-| lub_max (layout/rules.py) | ≤ 20 µm | 13.9 µm, held by tests/test_core_layout.py (tool: row in pending) |
-| wide_metal_space (layout/rules.py) | ≥ 0 µm of margin | 0.93 µm, held by tests/test_core_layout.py (tool: row in pending) |
+| lub_max (rules bench, layout/rules.py) | ≤ 20 µm | 13.9 µm |
+| wide_metal_space (rules bench, layout/rules.py) | ≥ 0 µm of margin | 0.93 µm |
 
 The project's own rows hold the design-review cases:
 
 | Row | Bench | Bound | Result | At |
 |---|---|---|---|---|
-| idle_freq_mismatch (10 samples) | idle | mean ± 3σ in 0.6 to 1.5 MHz | 0.799 to 0.920 MHz (σ 2.3 %), 1.202 to 1.350 MHz (σ 1.9 %) | slow_cold, fast_hot |
-| offset_extremes (8 samples) | offset | \|mean\| + 3σ ≤ 6 mV | 2.60 mV, 2.55 mV | slow_cold, fast_hot |
+| timer_error | model | ≤ 0.1 pp | 0.086, 0.086, 0.091 pp (1.16 pp with the dither held) | typical, slow_cold, fast_hot |
+| inl_mismatch (40 samples) | offset | ≤ 0.5 % of span | 0.069 % (0.32 % if pairs were counted pooled) | typical |
+| dither_distinct | dither | ≥ 24 levels in 64 pairs | 32 | every corner |
+| dither_spread | dither | 2.5 to 6 % | 4.98 % | every corner |
+| dither_reset | dither | 0 | 0 | every corner |
+| supply_ripple | ripple | ≤ 10 mV | 4.84 mV | slow_cold |
+| idle_freq_mismatch (10 samples) | idle | mean ± 3σ in 0.6 to 1.5 MHz | 0.806 to 0.925 MHz, 1.211 to 1.357 MHz | slow_cold, fast_hot |
+| offset_extremes (8 samples) | offset | \|mean\| + 3σ ≤ 6 mV | 2.91 mV, 3.10 mV | slow_cold, fast_hot |
 | ota1_pair_offset (5 samples) | otaint | ±3 mV | −1.26 mV | typical |
-| loop_delay | idle | ≤ 50 ns | 18.7 ns | fast_hot |
-| dout_disabled | startup | ≤ 10 mV | 0.72 mV | fast_hot |
+| loop_delay | idle | ≤ 50 ns | 18.8 ns | fast_hot |
+| dout_disabled | startup | ≤ 10 mV | 0.71 mV | fast_hot |
 | disabled_current | startup | ≤ 1 µA | 0.32 µA | fast_hot |
 | outbuf_skew | outbuf | ≤ 0.5 ns | 0.22 ns | slow_cold |
 | outbuf_disabled | outbuf | ≤ 10 mV | 11 µV | fast_hot |
 | lvlup_dvdd_removed, lvlup_dvdd_absent | lvlup | ≤ 0.1 V | 0.13 µV | fast_hot |
 | phase_toggles | phase | 8 | 8 | every corner |
 | mux_read_error | muxread | ≤ 20 mV | 9.2 mV | slow_cold |
-| mode01_running | mode01 | ≥ 2 periods | 7 | typical, slow_cold |
+| mode01_running | mode01 | ≥ 2 periods | 7 | typical |
 | procedure_steps | procedure | 0 failed steps | 0 | every corner |
-| overrange_recovery | overrange | ≤ 5 µs | 3.46 µs | slow_cold |
+| overrange_recovery | overrange | ≤ 5 µs | 3.47 µs | slow_cold |
 
-All four planted faults were caught in the same run. One swap switch of OTA1 on the
+All five planted faults were caught in the same run. One swap switch of OTA1 on the
 wrong phase (tests/faults/ota1_swap_phase.patch) moved ota1_pair_offset to 190 to
 271 mV. OTA1's degeneration resistor wired to the wrong source in the layout script
-(tests/faults/rdeg_wrong_source.patch) failed LVS of sdm_core. R1 drawn at half its
-length (tests/faults/r1_half_length.patch) took the idle frequency to 1.62 to
-2.41 MHz, and the model follows it, because it reads R1 from the same netlist (a
-single model run at typical gave 1.98 MHz against 1.95 MHz on transistors). A capture
-window closed one rise early (tests/faults/capture_odd_count.patch) gave 2398
-failures in the logic bench.
+(tests/faults/rdeg_wrong_source.patch) failed LVS of sdm_core. R1's main part drawn at
+half its length (tests/faults/r1_half_length.patch) took the idle frequency to 1.48 to
+2.21 MHz, and the model follows it, because it reads R1 from the same netlist. A capture
+window closed one rise early (tests/faults/capture_odd_count.patch) gave 2732 failures in
+the logic bench. The dither's feedback taken from one stage twice
+(tests/faults/dither_locked_tap.patch) left 6 levels in 64 pairs.
 
-Other figures from the same run: duty at zero input 50.01 % (typical), idle loop delay
-12.6 to 15.0 ns on average, vmid's peak deviation 18.9 to 20.2 mV, bias settling
-0.22 µs after enable, and 68.5 pp of span at typical. The bias, vmid and ota benches
-are not used by a row, so `signoff run` leaves them out. They run with
+Other figures from the same run: duty at zero input 50.03 % (typical), idle loop delay
+12.5 to 15.3 ns on average, vmid's peak deviation 20.1 to 21.0 mV, mode 01 at 5 or 6 whole
+periods in the procedure's 50 µs, and 68.5 pp of span at typical. The bias, vmid and ota
+benches are not used by a row, so `signoff run` leaves them out. They run with
 `make sim BENCH=bias`.
 
 ## Operation
@@ -358,13 +363,17 @@ stops, while −80 mV still runs (doc/notes/mode01_stall.rst).
 
 ## CI time
 
-At commit 003de1b the whole `.ci/run` took 1684 s (28 minutes) on 8 cores. The
-sign-off of signoff/sdm.toml took most of it: its rows 1507 s and its faults 136 s,
-and that of signoff/core.toml about 40 s. The offset bench's 40 samples on the
-extracted core are the largest part, with 16 more samples at slow_cold and fast_hot
-and 20 idle samples for the mismatch rows. The procedure bench (108.5 µs of the whole
-loop, about 7 minutes a corner) and the model bench (block runs and 30.5 µs of the
-whole loop, about 5 minutes a corner) are the longest single runs.
+At commit 9a1aa34 the whole `.ci/run` took 2526 s (42 minutes) on 8 cores, over the
+30 minutes that CI aims at. The sign-off of signoff/sdm.toml took most of it: its rows
+2293 s and its faults 188 s, and that of signoff/core.toml about 40 s. At commit 003de1b,
+before the period dither, it took 1684 s. The dither's register adds 128 MOSFETs to the
+whole loop's 217, and ngspice's time per step grows with them (the idle bench went from
+48 s to 72 s), while the number of steps is fixed by the 1 ns step limit. The offset
+bench's 40 samples on the extracted core are the largest part, with 16 more samples at
+slow_cold and fast_hot and 20 idle samples for the mismatch rows. The procedure bench
+(123.5 µs of the whole loop, about 11 minutes a corner) and the model bench (block runs,
+30.5 µs of the whole loop and the timer sweeps, about 6 minutes a corner) are the longest
+single runs.
 
 The open items are listed in signoff/pending and printed by `make test` before the
 run. The list is empty: the rule script's two rows, which stood there with a `tool:`
