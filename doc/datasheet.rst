@@ -130,7 +130,7 @@ those three corners unless a row names fewer. Each figure names its run and its 
 - *mode-10 runs* and *procedure runs*: single ``signoff sim`` runs on the same tree of a 30 µs
   copy of the mode01 bench with tsel 10, and of the procedure bench (doc/test_procedure.rst).
 - *offset runs*: ``signoff sim`` of the offset bench with 40 mismatch samples at typical and 8 at
-  slow_cold and fast_hot, on commit 5d19c16 (extracted core). Sample k is the same draw at
+  slow_cold and fast_hot, on the tree between commits 0814529 and 5d19c16, which share their circuit, decks and posts (extracted core). Sample k is the same draw at
   every corner.
 - *bench runs*: single ``signoff sim`` runs of the span and overrange benches on the circuit
   of commit 003de1b, extracted core.
@@ -507,7 +507,7 @@ Plots
 
 .. image:: plots/offset_histogram.png
 
-The offset histogram is drawn from the offset runs (40 samples at typical, commit 5d19c16).
+The offset histogram is drawn from the offset runs (40 samples at typical).
 
 .. image:: plots/sine_spectrum.png
 
