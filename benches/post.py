@@ -119,11 +119,15 @@ def duty_between(wave, level, start, stop):
     return dc.whole_periods(wave["time"], wave["v(dout)"], level, start, stop)
 
 
-def steady_between(wave, level, start, stop):
-    """Duty of the whole periods between start and stop, less the dither's charge term (dc.steady_duty)."""
+def steady(wave, periods):
+    """Duty of whole periods less the dither's charge term (dc.steady_duty)."""
     if "v(xdut.vc)" not in wave:
         raise dc.WaveformError("wave.txt has no v(xdut.vc)")
-    return dc.steady_duty(duty_between(wave, level, start, stop), wave["time"], wave["v(xdut.vc)"])
+    return dc.steady_duty(periods, wave["time"], wave["v(xdut.vc)"])
+
+
+def steady_between(wave, level, start, stop):
+    return steady(wave, duty_between(wave, level, start, stop))
 
 
 def span(folder, values):
@@ -156,7 +160,8 @@ def offset(folder, values):
     t_start, t_step, t_settle, t_stop, v_step, dvdd = need(
         values, "t_start", "t_step", "t_settle", "t_stop", "v_step", "dvdd")
     wave, level = load(folder, dvdd)
-    zero = steady_between(wave, level, t_start, t_step)
+    zero_periods = duty_between(wave, level, t_start, t_step)
+    zero = steady(wave, zero_periods)
     stepped = steady_between(wave, level, t_step + t_settle, t_stop)
     slope = (stepped - zero) / v_step
     if slope <= 0:
@@ -168,7 +173,7 @@ def offset(folder, values):
     # The sample's mirror alternation, and the INL that it gives each way of counting. Whether it
     # acts on the input's current or on the fed-back one is not known from one input, so the worse
     # of the two forms is taken.
-    alternation = dc.alternation(duty_between(wave, level, t_start, t_step))
+    alternation = dc.alternation(zero_periods)
     dc.figure("alternation_pp", alternation * 100)
     pair_count, odd_even = 0.0, 0.0
     for form in ("offset", "gain"):

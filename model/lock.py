@@ -32,12 +32,6 @@ def idle_edges(params, cycles=3, window=PERIODS):
     return edges.rises[:periods + 1], edges.falls[:periods]
 
 
-def odd_even_duty(high, period):
-    """Mean of the odd periods' and the even periods' duty; arrays have periods on the last axis."""
-    return 0.5 * (high[..., 0::2].sum(-1) / period[..., 0::2].sum(-1)
-                  + high[..., 1::2].sum(-1) / period[..., 1::2].sum(-1))
-
-
 def windows(rises, falls, starts, periods=PERIODS):
     """Rises (periods + 1) and falls (periods) of windows that begin at the given rise indices."""
     offsets = np.arange(periods + 1)
@@ -53,7 +47,7 @@ def counted(rises, falls, phases):
     shift = phases[..., None]
     rise_index = np.floor(rises - shift)
     fall_index = np.floor(falls - shift)
-    return odd_even_duty(fall_index - rise_index[..., :-1], np.diff(rise_index, axis=-1))
+    return loop.odd_even_duty(fall_index - rise_index[..., :-1], np.diff(rise_index, axis=-1))
 
 
 def sweep(rises, falls, low=LOW, high=HIGH, step=STEP, trials=TRIALS, seed=1, periods=PERIODS):
@@ -70,7 +64,7 @@ def sweep(rises, falls, low=LOW, high=HIGH, step=STEP, trials=TRIALS, seed=1, pe
 
     # the true duty is the long-run one of the exact edges, which the windows' charge term leaves
     whole = 2 * ((count - 1) // 2)
-    true = odd_even_duty(falls[:whole] - rises[:whole], np.diff(rises[:whole + 1]))
+    true = loop.odd_even_duty(falls[:whole] - rises[:whole], np.diff(rises[:whole + 1]))
     mean_period = (rises[whole] - rises[0]) / whole
 
     grid = np.arange(low, high + step / 2, step)

@@ -232,6 +232,13 @@ def duty_and_frequency(params, vin, pairs=4, first_rise=None):
     return high / (stop - start), count / (stop - start)
 
 
+def odd_even_duty(high, period):
+    """Mean of the odd periods' and the even periods' duty; arrays have periods on the last axis."""
+    high, period = np.asarray(high), np.asarray(period)
+    return 0.5 * (high[..., 0::2].sum(-1) / period[..., 0::2].sum(-1)
+                  + high[..., 1::2].sum(-1) / period[..., 1::2].sum(-1))
+
+
 def transfer_with_alternation(slope, alternation, inputs, form="offset", pairs=4):
     """Duty at each input of a straight-line loop whose swapped mirrors alternate by e = alternation.
 
@@ -262,5 +269,5 @@ def transfer_with_alternation(slope, alternation, inputs, form="offset", pairs=4
             raise ParameterError("too few periods in the alternation run")
         high, length = falls - rises[:-1], np.diff(rises)
         pooled.append(high.sum() / length.sum())
-        separate.append(0.5 * (high[0::2].sum() / length[0::2].sum() + high[1::2].sum() / length[1::2].sum()))
+        separate.append(float(odd_even_duty(high, length)))
     return np.array(pooled), np.array(separate)

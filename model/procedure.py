@@ -63,7 +63,7 @@ def noise_duty(params, rng, pairs=PAIRS):
     rises, falls = lock.idle_edges(params)
     edges = loop.dout_edges(params, 0.0, rises[2 * pairs + 4], seed=int(rng.integers(1 << 30)), first_rise=1)
     high = edges.falls[2:2 + 2 * pairs] - edges.rises[2:2 + 2 * pairs]
-    return float(lock.odd_even_duty(high, np.diff(edges.rises[2:2 * pairs + 3])))
+    return float(loop.odd_even_duty(high, np.diff(edges.rises[2:2 * pairs + 3])))
 
 
 def perturbed(params, offset, slope, speed):

@@ -40,10 +40,10 @@ def test_counted_swapped_edges_differ():
 def test_odd_even_mean_is_exact_under_alternation():
     high = np.array([3.0, 14.0, 3.0, 14.0])
     period = np.array([10.0, 20.0, 10.0, 20.0])
-    assert lock.odd_even_duty(high, period) == pytest.approx((0.3 + 0.7) / 2)
+    assert loop.odd_even_duty(high, period) == pytest.approx((0.3 + 0.7) / 2)
     assert high.sum() / period.sum() == pytest.approx(34 / 60)
     # the other parity first gives the same mean
-    assert lock.odd_even_duty(high[::-1], period[::-1]) == pytest.approx(0.5)
+    assert loop.odd_even_duty(high[::-1], period[::-1]) == pytest.approx(0.5)
 
 
 def test_sweep_refuses_a_coarse_grid_or_uneven_edges():
