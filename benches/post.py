@@ -292,18 +292,23 @@ def distinct_levels(values, tolerance):
     return 1 + int(np.sum(np.diff(np.sort(values)) > tolerance))
 
 
-def dither(folder, values):
+def r1_trace(folder, values):
+    """Time, ph, en_a, R1 and the logic threshold from a dither deck's run."""
     vdd, current = need(values, "vdd", "i_r1")
     wave = dc.read_waveform(os.path.join(folder, "wave.txt"))
     lacking = [name for name in ("v(vx)", "v(vmid)", "v(ph)", "v(en_a)") if name not in wave]
     if lacking:
         raise dc.WaveformError(f"wave.txt has no {', '.join(lacking)}")
-    time, ph, half = wave["time"], wave["v(ph)"], vdd / 2
     r1 = (wave["v(vx)"] - wave["v(vmid)"]) / current
+    return wave["time"], wave["v(ph)"], wave["v(en_a)"], r1, vdd / 2
+
+
+def dither(folder, values):
+    time, ph, en, r1, half = r1_trace(folder, values)
 
     # enable, disable, enable again
-    rises = dc.crossings(time, wave["v(en_a)"], half, rising=True)
-    falls = dc.crossings(time, wave["v(en_a)"], half, rising=False)
+    rises = dc.crossings(time, en, half, rising=True)
+    falls = dc.crossings(time, en, half, rising=False)
     if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
         raise dc.WaveformError(f"en rises {len(rises)} and falls {len(falls)} times, need high, low, high")
     first = pair_levels(time, r1, ph, half, rises[0], falls[0])
@@ -325,6 +330,34 @@ def dither(folder, values):
     dc.figure("reset_mismatch", int(np.sum(repeat)))
 
 
+def dither_zero(folder, values):
+    """R1 from an all-zero register with en high from power-up: its levels over the first 64 pairs.
+
+    The run starts at the all-zero state, which is code 0 and so R1's highest level. Pairs are
+    grouped as in dither. pairs_before_move counts the pairs at the start's level before R1
+    first leaves it, 64 if it never does.
+    """
+    time, ph, en, r1, half = r1_trace(folder, values)
+    if en[0] < half or dc.crossings(time, en, half, rising=False).size:
+        raise dc.WaveformError("en is not high from power-up to the end of the run")
+    levels = pair_levels(time, r1, ph, half, time[0], time[-1])
+    if len(levels) < DITHER_PAIRS:
+        raise dc.WaveformError(f"{len(levels)} pairs after power-up, need {DITHER_PAIRS}")
+
+    levels = levels[:DITHER_PAIRS]
+    mean = float(np.mean(levels))
+    if mean <= 0:
+        raise dc.WaveformError(f"R1 reads {mean:.4g} Ohm")
+    tolerance = LEVEL_TOLERANCE * mean
+    if levels[0] < np.max(levels) - tolerance:
+        raise dc.WaveformError(f"R1 starts at {levels[0]:.6g} Ohm, below its highest level {np.max(levels):.6g} Ohm: "
+                               "the register did not start at code 0")
+    moved = np.flatnonzero(np.abs(levels - levels[0]) > tolerance)
+    dc.figure("r1_start_kohm", float(levels[0]) / 1e3)
+    dc.figure("distinct_steps", distinct_levels(levels, tolerance))
+    dc.figure("pairs_before_move", int(moved[0]) if moved.size else len(levels))
+
+
 # readings of each step of the tester's sequence, in its order
 STEPS = {
     "disabled": ("disabled_ua", "dout_disabled_mv"),
@@ -341,11 +374,15 @@ def procedure(folder, values):
     path = os.path.join("model", "procedure_limits.json")
     try:
         with open(path) as handle:
-            limits = json.load(handle)["limits"]
+            content = json.load(handle)
+        limits = content["limits"]
+        window = content["offset_window_periods"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise dc.WaveformError(f"limits {path}: {error!r}") from None
     if not isinstance(limits, dict) or not limits:
         raise dc.WaveformError(f"limits {path}: no limits")
+    if type(window) is not int or window < 2 or window % 2:
+        raise dc.WaveformError(f"limits {path}: offset_window_periods {window!r} is not a whole number of pairs")
     for name, bound in limits.items():
         usable = isinstance(bound, dict) and bound and set(bound) <= {"min", "max"} and all(
             type(value) in (int, float) and np.isfinite(value) for value in bound.values())
@@ -408,6 +445,8 @@ def procedure(folder, values):
     stepless = set(readings) ^ {name for names in STEPS.values() for name in names}
     if stepless:
         raise dc.WaveformError(f"readings and steps disagree on {', '.join(sorted(stepless))}")
+    # periods of the tester's count that the offset limits are for
+    dc.figure("offset_window_periods", window)
     outside = set()
     for name, value in readings.items():
         dc.figure(name, value)
@@ -430,7 +469,8 @@ def procedure(folder, values):
 
 BENCHES = {"idle": idle, "startup": startup, "supply": supply, "span": span, "inl": inl,
            "offset": offset, "sine": sine, "overrange": overrange, "mode01": mode01, "muxread": muxread,
-           "procedure": procedure, "ripple": ripple, "dither": dither}
+           "procedure": procedure, "ripple": ripple, "dither": dither,
+           "dither_zero": dither_zero}
 
 
 def main(argv):

@@ -13,7 +13,8 @@ node vc with the threshold node vx and drives R0, which sets vo. OTA3 follows vo
 which holds vx at vmid ± I3·R1. The duty cycle is D = 1/2 + gA·vin/(2·I_B), where gA is the
 transconductance of OTA1's degenerated input pair and I_B the tail of its fully switching
 feedback pair. OTA1's mirrors and half tails swap roles once per period, so their mismatch cancels
-over every pair of periods.
+over every pair of periods. A segment of R1 is switched by a 9-bit LFSR (sdm_dither) that the
+phase steps once per pair of periods, which dithers the period over 5 % (Counting dout).
 
 ::
 
@@ -22,8 +23,8 @@ over every pair of periods.
              │        ├ OTA1 ── vc ──┬── (+) OTA2 ┴─ vo ──┬── outbuf ──┬── dout (dvdd, 0 while en low)
    vmid ─────┤ pair B ┘  │ │         │   (−)              │            │
    vo ───────┘     C_int │ phase   clamp  │               │            └── phase (÷2) ── OTA1 swaps
-                   to vss│        (en=0)  vx ── R1 ── vmid
-                                          └──── OTA3 (− vo, + vmid)
+                   to vss│        (en=0)  vx ── R1 ── r1m ── dither segment ── vmid      │
+                                          └──── OTA3 (− vo, + vmid)    └── 9-bit LFSR ◄──┘ (once a pair)
    iref ── bias bank ── OTA1, OTA2, OTA3, outbuf         avdd/2 ── vmid generator ── vmid
    en, tsel1, tsel0 (dvdd) ── level-up ── decode ── T-switches from vc, vx, vo ── tpin
 
@@ -445,9 +446,10 @@ long windows average away.
 
 .. image:: plots/count_error.png
 
-The dither starts from its reset state each time en rises. en must be low while avdd comes up:
-with en already high, the register may power up at all zeros, where an LFSR never steps, and the
-dither stays off until en next goes low.
+The dither starts from its reset state each time en rises. A register that powers up at all zeros
+with en already high, or is left there by a runt edge of the phase, feeds itself a 1 and joins its
+cycle one pair later, so en need not be low while avdd comes up: from an all-zero start the row
+dither_zero_escape counts 31 levels of R1 in the first 64 pairs (at least 24) at every corner.
 
 Beyond full scale
 -----------------

@@ -76,9 +76,12 @@ def sweep(rises, falls, low=LOW, high=HIGH, step=STEP, trials=TRIALS, seed=1, pe
     return grid, rms
 
 
-def worst(params, **options):
-    """Worst rms count error in pp over the sweep, and the period in cycles where it occurs."""
-    rises, falls = idle_edges(params)
-    grid, rms = sweep(rises, falls, **options)
+def worst(params, periods=PERIODS, **options):
+    """Worst rms count error in pp over the sweep of windows of the given periods, and the period
+    in cycles where it occurs."""
+    if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < 2 or periods % 2:
+        raise LockError(f"a window of {periods!r} periods holds no whole pairs")
+    rises, falls = idle_edges(params, window=periods)
+    grid, rms = sweep(rises, falls, periods=periods, **options)
     index = int(np.argmax(rms))
     return float(rms[index]), float(grid[index])

@@ -5,7 +5,9 @@
 * master-slave flop, because ph can stop for as long as the loop is frozen. The master is
 * open while ph is low, and sdm_phase holds ph low while en is low, so the reset device
 * forces the slave's input node. The reset state 101000111 (stages 1 to 9) is not the
-* all-zero lock-up state and walks all 32 codes in its first 64 pairs.
+* all-zero lock-up state and walks all 32 codes in its first 64 pairs. A register that
+* powers up at all zeros with en high, or is left there by a runt edge of ph, leaves it
+* through the escape below the feedback XOR.
 
 * stage 1, DAC bit 0
 xtm1n x phb m1 vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ master TG, unit
@@ -142,13 +144,40 @@ xks9n s9 q9 vss vss sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.2
 xks9p s9 q9 avdd avdd sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak keeper
 xrs9 s9 en_ab vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ reset to 1
 
-* feedback, x = q5 xor q9
+* feedback, x = q5 xor q9z, where q9z = q9 or (every stage 0)
 xinvn q9b q9 vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit inverter
 xinvp q9b q9 avdd avdd sg13_hv_pmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 2.5x nmos
-xtxan x s5 q9 vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit TG, passes q9 while q5 is 0
-xtxap x q5 q9 avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit TG
+xtxan x s5 q9z vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit TG, passes q9z while q5 is 0
+xtxap x q5 q9z avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit TG
 xtxbn x q5 q9b vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit TG, passes q9b while q5 is 1
 xtxbp x s5 q9b avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit TG
+
+* All-zero escape. The XOR passes q9z only while q5 is 0, so q9z = q9 or (q1 to q4 and q6
+* to q8 all 0) forces a 1 into stage 1 exactly when every stage holds 0, and equals q9 in
+* every other state: the 511-state cycle never reaches all zeros and is unchanged. One
+* static AOI gate, zb = not(q9 or s1.s2.s3.s4.s6.s7.s8), on the slaves' complement
+* nodes s (s = not q), and an inverter. 18 devices; a NOR of nine with an OR after it
+* would take 24. Speed does not matter: q9z has the rest of a loop period to settle
+* before ph rises, and the chain has no fight, so every device is the unit size except
+* where noted.
+xzq9n zb q9 vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit, pulls zb low while q9 is 1
+xza1n zb s1 za1 vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit, chain of seven, on only at all zeros
+xza2n za1 s2 za2 vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit, a 7-stack still falls in ns
+xza3n za2 s3 za3 vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit
+xza4n za3 s4 za4 vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit
+xza6n za4 s6 za6 vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit
+xza7n za6 s7 za7 vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit
+xza8n za7 s8 vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit
+xzq9p zp q9 avdd avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit, in series with the bank below
+xzo1p zb s1 zp avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit, bank of seven in parallel
+xzo2p zb s2 zp avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit
+xzo3p zb s3 zp avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit
+xzo4p zb s4 zp avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit
+xzo6p zb s6 zp avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit
+xzo7p zb s7 zp avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit
+xzo8p zb s8 zp avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit
+xzin q9z zb vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ unit inverter, as xis9, so the XOR writes stage 1 as before
+xzip q9z zb avdd avdd sg13_hv_pmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 2.5x nmos, as xis9
 
 * R1 segment, 4.5 kOhm with every bit 0 and 3.0 kOhm with every bit 1. The branches
 * together are twice xrb, so the segment's conductance moves by half at most and its 32

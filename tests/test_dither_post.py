@@ -62,11 +62,14 @@ def measure(folder, capsys):
 
 
 def lfsr_levels(count, state=(1, 0, 1, 0, 0, 0, 1, 1, 1)):
-    """R1 for the codes of x^9 + x^5 + 1 from state, 30 kOhm less 36 Ohm a code step."""
+    """R1 for the codes of x^9 + x^5 + 1 from state, 30 kOhm less 36 Ohm a code step.
+
+    As in sdm_dither, a 1 is fed in while every stage holds 0.
+    """
     state, levels = list(state), []
     for _ in range(count):
         levels.append(30e3 - 36.0 * sum(bit << index for index, bit in enumerate(state[:5])))
-        state = [state[4] ^ state[8]] + state[:-1]
+        state = [(state[4] ^ state[8]) | (not any(state))] + state[:-1]
     return levels
 
 
@@ -164,4 +167,88 @@ def test_garbled_waveform_exits_nonzero(tmp_path, monkeypatch, capsys):
     shutil.copy(CASES / "garbled_waveform.txt", tmp_path / "wave.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post.py", "dither"]) == 1
+    assert "distinct_steps" not in capsys.readouterr().out
+
+
+def zero_wave(levels, en_high=True):
+    """en high and ph low from t = 0, a rise of ph every PAIR from PAIR on; R1 takes each pair's level
+    1 ns after the rise that starts it, the first level from t = 0."""
+    points_ph, points_r = [(0.0, 0.0)], [(0.0, levels[0])]
+    for index, level in enumerate(levels[1:] + [levels[-1]], start=1):
+        rise = index * PAIR
+        points_ph += [(rise, 0.0), (rise + EDGE, VDD), (rise + PAIR / 2, VDD), (rise + PAIR / 2 + EDGE, 0.0)]
+        points_r += [(rise + 1e-9, points_r[-1][1]), (rise + 1e-9 + EDGE, level)]
+    end = (len(levels) + 0.6) * PAIR
+    time = np.unique(np.concatenate([np.arange(0.0, end, 1e-9), [t for t, _ in points_ph if t <= end]]))
+    mid = VDD / 2 + 0.01 * np.sin(2 * np.pi * time / 3e-6)
+    en = np.full_like(time, VDD) if en_high else np.where(time < 0.2e-6, 0.0, VDD)
+    return {"time": time, "v(vx)": mid + CURRENT * np.interp(time, *zip(*points_r)), "v(vmid)": mid,
+            "v(ph)": np.interp(time, *zip(*points_ph)), "v(en_a)": en}
+
+
+def measure_zero(folder, capsys):
+    post.dither_zero(str(folder), post.schedule(str(folder)))
+    return figures(capsys.readouterr().out)
+
+
+def test_zero_start_escapes(tmp_path, capsys):
+    # code 0 for the first pair, then 1, 2, 4, 8, 16, ...: 31 levels in 64 pairs
+    levels = lfsr_levels(66, state=(0,) * 9)
+    assert levels[:3] == [30e3, 30e3 - 36.0, 30e3 - 72.0]
+    write(tmp_path, zero_wave(levels))
+    found = measure_zero(tmp_path, capsys)
+    assert found["distinct_steps"] == len(set(levels[:64])) == 31
+    assert found["pairs_before_move"] == 1
+    assert found["r1_start_kohm"] == pytest.approx(30.0, rel=1e-5)
+
+
+def test_zero_start_late_escape(tmp_path, capsys):
+    # four pairs at code 0 before the register leaves it
+    levels = [30e3] * 3 + lfsr_levels(66, state=(0,) * 9)
+    write(tmp_path, zero_wave(levels))
+    found = measure_zero(tmp_path, capsys)
+    assert found["pairs_before_move"] == 4
+    assert found["distinct_steps"] == len(set(levels[:64]))
+
+
+def test_zero_start_locked_fails_the_row(tmp_path, capsys):
+    # no escape: the register stays at all zeros and R1 at code 0
+    write(tmp_path, zero_wave([30e3] * 66))
+    found = measure_zero(tmp_path, capsys)
+    assert found["distinct_steps"] == 1 < 24
+    assert found["pairs_before_move"] == 64
+
+
+def test_zero_start_from_another_code_fails(tmp_path):
+    # a run whose register did not start at all zeros (the .ic not taken) is no answer
+    write(tmp_path, zero_wave(lfsr_levels(66)))
+    with pytest.raises(post.dc.WaveformError, match="did not start at code 0"):
+        post.dither_zero(str(tmp_path), post.schedule(str(tmp_path)))
+
+
+def test_zero_start_en_low_at_power_up_fails(tmp_path):
+    write(tmp_path, zero_wave(lfsr_levels(66, state=(0,) * 9), en_high=False))
+    with pytest.raises(post.dc.WaveformError, match="en is not high"):
+        post.dither_zero(str(tmp_path), post.schedule(str(tmp_path)))
+
+
+def test_zero_start_too_few_pairs_fails(tmp_path):
+    write(tmp_path, zero_wave(lfsr_levels(63, state=(0,) * 9)))
+    with pytest.raises(post.dc.WaveformError, match="63 pairs"):
+        post.dither_zero(str(tmp_path), post.schedule(str(tmp_path)))
+
+
+def test_zero_start_missing_column_fails(tmp_path):
+    wave = zero_wave(lfsr_levels(66, state=(0,) * 9))
+    del wave["v(ph)"]
+    write(tmp_path, wave)
+    with pytest.raises(post.dc.WaveformError, match="v\\(ph\\)"):
+        post.dither_zero(str(tmp_path), post.schedule(str(tmp_path)))
+
+
+def test_zero_start_garbled_waveform_exits_nonzero(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.sp").write_text("* dither_zero\n.param vdd=3.3\n.param i_r1=8u\n")
+    shutil.copy(CASES / "garbled_waveform.txt", tmp_path / "wave.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "dither_zero"]) == 1
     assert "distinct_steps" not in capsys.readouterr().out

@@ -1,4 +1,4 @@
-"""Short tests of the timer-lock sweep and of the period dither in the loop model."""
+"""Short tests of the timer-lock sweep, the tester's long count and the period dither in the loop model."""
 
 import os
 import sys
@@ -8,7 +8,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from model import lock, loop  # noqa: E402
+from model import lock, loop, procedure  # noqa: E402
 
 
 def lfsr_factors(spread=0.05):
@@ -74,6 +74,86 @@ def test_dither_breaks_the_lock():
     rises, falls = lock.idle_edges(params)
     grid, rms = lock.sweep(rises, falls, low=62.8, high=63.2, trials=16)
     assert rms.max() < 0.15
+
+
+def test_worst_counts_windows_of_the_given_length(monkeypatch):
+    params = loop.Parameters.ideal(delay=15e-9)
+    params.dither = lfsr_factors()
+    seen = []
+    sweep = lock.sweep
+
+    def recorded(rises, falls, **options):
+        seen.append((options["periods"], len(falls)))
+        return sweep(rises, falls, **options)
+
+    monkeypatch.setattr(lock, "sweep", recorded)
+    short, _ = lock.worst(params, low=62.8, high=63.2, trials=16)
+    long, _ = lock.worst(params, periods=1024, low=62.8, high=63.2, trials=16)
+    assert seen[0][0] == 256 and seen[1][0] == 1024
+    assert seen[1][1] >= 1024 + 2
+    # four times the periods: about half the error while the window is short against the dither's cycle
+    assert 0.35 < long / short < 0.7
+
+
+def test_worst_default_window_is_256_periods():
+    params = loop.Parameters.ideal(delay=15e-9)
+    params.dither = lfsr_factors()
+    assert lock.worst(params, low=62.8, high=63.2, trials=16) == lock.worst(
+        params, periods=256, low=62.8, high=63.2, trials=16)
+
+
+@pytest.mark.parametrize("periods", [255, 0, -256, 256.0, True])
+def test_worst_refuses_a_window_of_no_whole_pairs(periods):
+    with pytest.raises(lock.LockError):
+        lock.worst(loop.Parameters.ideal(delay=15e-9), periods=periods, low=62.8, high=63.2, trials=16)
+
+
+# the tester's count over several capture windows
+
+def test_added_windows_count_as_one_long_window():
+    params = loop.Parameters.ideal()
+    joined = procedure.count(params, 0.1, np.random.default_rng(5), pairs=32, windows=4)
+    single = procedure.count(params, 0.1, np.random.default_rng(5), pairs=128)
+    assert joined == single
+    duty, freq = loop.duty_and_frequency(params, 0.1)
+    assert joined[0] == pytest.approx(duty, abs=2 / 256 / 64)
+    assert joined[1] == pytest.approx(freq, rel=1e-3)
+
+
+@pytest.mark.parametrize("periods, windows", [(256, 1), (1024, 4), (2048, 8)])
+def test_capture_windows_of_a_count(periods, windows):
+    assert procedure.capture_windows(periods) == windows
+
+
+@pytest.mark.parametrize("periods", [0, 128, 1000, 1024.0, True])
+def test_count_of_no_whole_capture_windows_fails(periods):
+    with pytest.raises(ValueError):
+        procedure.capture_windows(periods)
+
+
+@pytest.mark.parametrize("errors", [{"typical": 0.04, "fast_hot": 0.09}, {"typical": 0.09, "fast_hot": 0.04}])
+def test_guard_band_takes_the_worst_corner(monkeypatch, errors):
+    asked = []
+
+    def worst(params, periods):
+        asked.append(periods)
+        return errors[params.corner], 50.0
+
+    # the duty of the 40 noise runs alternates by 0.0004 either side of 1/2
+    duties = iter([0.5004, 0.4996] * 20)
+    monkeypatch.setattr(lock, "worst", worst)
+    monkeypatch.setattr(procedure, "noise_duty", lambda params, rng, periods: next(duties))
+    corners = []
+    for name in errors:
+        corner = loop.Parameters.ideal()
+        corner.corner = name
+        corners.append(corner)
+    guard = procedure.guard_band(corners, corners[0], 1024, np.random.default_rng(1))
+    noise = 0.04 * np.sqrt(40 / 39)
+    assert asked == [1024, 1024]
+    assert guard["worst_count"] == 0.09
+    assert guard["noise"] == pytest.approx(noise, rel=1e-9)
+    assert guard["guard_pp"] == pytest.approx(3 * np.hypot(0.09, noise), rel=1e-9)
 
 
 # dither in the loop

@@ -150,6 +150,17 @@ def test_limits_are_printed_beside_their_readings(run, capsys):
     assert "thr_lo_mv_min" not in figures and "thr_lo_mv_max" not in figures
 
 
+def test_window_of_the_limits_is_printed(run, capsys):
+    folder, values = run
+    write(folder / "wave.txt", sequence_wave(values))
+    text = Path("model/procedure_limits.json").read_text().replace('"offset_window_periods": 1024',
+                                                                   '"offset_window_periods": 2048')
+    Path("model/procedure_limits.json").write_text(text)
+    code, figures = post_run(capsys)
+    assert code == 0
+    assert figures["offset_window_periods"] == 2048
+
+
 def test_levels_are_read_against_half_of_the_runs_avdd(run, capsys):
     folder, values = run
     values = dict(values, vdd=3.0)
@@ -250,6 +261,22 @@ def test_unusable_limits_fail(run, capsys, case):
     code, figures = post_run(capsys)
     assert code == 1
     assert "failed_steps" not in figures
+
+
+@pytest.mark.parametrize("case", [
+    "procedure_limits_no_window.json",
+    "procedure_limits_odd_window.json",
+    "procedure_limits_text_window.json",
+    "procedure_limits_fraction_window.json",
+])
+def test_limits_without_a_usable_window_fail(run, capsys, case):
+    folder, values = run
+    write(folder / "wave.txt", sequence_wave(values))
+    shutil.copy(CASES / case, "model/procedure_limits.json")
+    code, figures, errors = post_run_with_errors(capsys)
+    assert code == 1
+    assert figures == {}
+    assert "offset_window_periods" in errors
 
 
 def test_garbled_waveform_fails(run, capsys):
