@@ -2,9 +2,8 @@
 * The deck drives en, tsel1, tsel0, and vip and vin around cm.
 * Every run starts from a 100 ns power-up ramp with uic, because the operating point
 * of the disabled circuit fails at some corners and mismatch samples. A 1 TOhm shunt
-* on every node (pA at avdd) keeps floating nodes defined. Decks keep the transient
-* step at 1 ns or less: with longer steps the Newton iteration fails where the
-* Schmitt loop regenerates slowly (timestep too small).
+* on every node (pA at avdd) keeps floating nodes defined. Decks limit the step to
+* 5 ns, and the step-control probes at the end hold it short through each edge of vo.
 .option rshunt=1e12
 .param t_ramp=0.1u cm_shift=0 ripple=0 f_ripple=100k t_ripple=0
 
@@ -39,3 +38,16 @@ Xload dload dout dvdd 0 sg13g2_inv_1
 Cload dload 0 5f
 
 Xdut inp inn iref en tsel1 tsel0 tpin dout avdd dvdd 0 sdm
+
+* Step control. The kit's PSP and r3_cmc models have no Newton limiting, and ngspice
+* starts a retried step from the failed iterate, so one step that leaps into an edge
+* of vo ends the run (doc/notes/step_control.rst). These probes put exp(+-30 (vo -
+* vmid)) on 1 nF. The truncation-error control then keeps vo's change to a few mV a step
+* while vo moves, and lets the step grow to the deck's limit while vo sits at either
+* rail. They load no node of the modulator.
+Bstep_up 0 step_up I = exp(30*max(-0.8, min(0.8, v(xdut.vo,xdut.vmid))))
+Rstep_up step_up 0 1m
+Cstep_up step_up 0 1n
+Bstep_down 0 step_down I = exp(-30*max(-0.8, min(0.8, v(xdut.vo,xdut.vmid))))
+Rstep_down step_down 0 1m
+Cstep_down step_down 0 1n

@@ -9,11 +9,12 @@
 Vip vip cm 0
 Vin vin cm 0
 
-.tran 1n 11u 0 1n uic
+.tran 1n 11u 0 5n uic
 .control
 set num_threads=1
 save v(dout) v(xdut.vc) v(xdut.vx) v(xdut.vmid)
 run
+rusage accept rejected totiter time
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(dout) v(xdut.vc) v(xdut.vx) v(xdut.vmid)

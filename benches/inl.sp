@@ -42,11 +42,12 @@ Vin vin cm pwl(0 {-(v_first+0*v_step)/2}
 + {t_first+8*t_level} {-(v_first+7*v_step)/2}
 + {t_first+8*t_level+10n} {-(v_first+8*v_step)/2})
 
-.tran 1n 76u 0 1n uic
+.tran 1n 76u 0 5n uic
 .control
 set num_threads=1
 save v(dout) v(xdut.vc)
 run
+rusage accept rejected totiter time
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(dout) v(xdut.vc)

@@ -9,11 +9,12 @@
 Vip vip cm {vd/2}
 Vin vin cm {-vd/2}
 
-.tran 2n 90u 0 1n uic
+.tran 2n 90u 0 5n uic
 .control
 set num_threads=1
 save v(dout)
 run
+rusage accept rejected totiter time
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(dout)

@@ -6,7 +6,7 @@
 Vip vip cm {vd/2}
 Vin vin cm {-vd/2}
 
-.tran 2n 10u 0 1n uic
+.tran 2n 10u 0 5n uic
 .control
 set num_threads=1
 save v(tpin) v(xdut.vx) v(xdut.vo) v(xdut.vmid)
@@ -18,6 +18,7 @@ alterparam tsel0=0
 alterparam vd=0.45
 reset
 run
+rusage accept rejected totiter time
 meas tran pin_a find v(tpin) at=10u
 set pin_a_v = "$&pin_a"
 meas tran node_a find v(xdut.vx) at=10u
@@ -27,6 +28,7 @@ set mid_a_v = "$&mid_a"
 alterparam vd=-0.45
 reset
 run
+rusage accept rejected totiter time
 meas tran pin_b find v(tpin) at=10u
 set pin_b_v = "$&pin_b"
 meas tran node_b find v(xdut.vx) at=10u
@@ -39,6 +41,7 @@ alterparam tsel0=1
 alterparam vd=0.45
 reset
 run
+rusage accept rejected totiter time
 meas tran pin_c find v(tpin) at=10u
 set pin_c_v = "$&pin_c"
 meas tran node_c find v(xdut.vo) at=10u
@@ -48,6 +51,7 @@ set mid_c_v = "$&mid_c"
 alterparam vd=-0.45
 reset
 run
+rusage accept rejected totiter time
 meas tran pin_d find v(tpin) at=10u
 set pin_d_v = "$&pin_d"
 meas tran node_d find v(xdut.vo) at=10u

@@ -6,11 +6,12 @@
 Vip vip cm 0
 Vin vin cm 0
 
-.tran 1n 8u 0 1n uic
+.tran 1n 8u 0 5n uic
 .control
 set num_threads=1
 save v(dout) v(tpin) v(xdut.en_a) v(xdut.vc) i(vavdd)
 run
+rusage accept rejected totiter time
 meas tran i_avdd avg i(vavdd) from=4u to=8u
 meas tran dout_max max v(dout) from=1u to=8u
 meas tran tpin_max max v(tpin) from=1u to=8u

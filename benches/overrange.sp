@@ -7,11 +7,12 @@
 Vip vip cm pwl(0 0.225 {t_back} 0.225 {t_back+10n} 0)
 Vin vin cm pwl(0 -0.225 {t_back} -0.225 {t_back+10n} 0)
 
-.tran 1n 16u 0 1n uic
+.tran 1n 16u 0 5n uic
 .control
 set num_threads=1
 save v(dout)
 run
+rusage accept rejected totiter time
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(dout)

@@ -169,6 +169,7 @@ def offset(folder, values):
     dc.figure("duty_zero_pct", zero * 100)
     dc.figure("slope_pct_per_mv", slope * 100 / 1e3)
     dc.figure("offset_mv", (zero - 0.5) / slope * 1e3)
+    dc.figure("freq_mhz", zero_periods.frequency / 1e6)
 
     # The sample's mirror alternation, and the INL that it gives each way of counting. Whether it
     # acts on the input's current or on the fed-back one is not known from one input, so the worse
@@ -393,7 +394,8 @@ def procedure(folder, values):
      vdd, dvdd) = need(values, "t_on", "t_count", "t_pos", "t_neg", "t_settle", "t_vx", "t_vx_neg", "t_vo",
                        "t_vo_neg", "t_vc", "t_stop", "t_off", "t_read", "vdd", "dvdd")
     wave, level = load(folder, dvdd)
-    lacking = [name for name in ("v(tpin)", "i(vavdd)", "i(vdvdd)", "i(viref)") if name not in wave]
+    lacking = [name for name in ("v(tpin)", "v(xdut.vx)", "v(xdut.vo)", "i(vavdd)", "i(vdvdd)", "i(viref)")
+               if name not in wave]
     if lacking:
         raise dc.WaveformError(f"wave.txt has no {', '.join(lacking)}")
     time, dout, pin = wave["time"], wave["v(dout)"], wave["v(tpin)"]
@@ -434,6 +436,13 @@ def procedure(folder, values):
     readings["swing_lo_mv"] = pin_mv(t_vc)
     readings["swing_mv"] = readings["swing_hi_mv"] - readings["swing_lo_mv"]
 
+    # the mux's read error, tpin against the selected node over the same windows
+    def read_error_mv(node, stop):
+        return (dc.mean_over(time, pin, stop - t_read, stop) - dc.mean_over(time, wave[node], stop - t_read, stop)) * 1e3
+
+    read_errors = [read_error_mv("v(xdut.vx)", t_vx_neg), read_error_mv("v(xdut.vx)", t_vo),
+                   read_error_mv("v(xdut.vo)", t_vo_neg), read_error_mv("v(xdut.vo)", t_vc)]
+
     # mode 01 at 0 V
     rises = dc.crossings(time, dout, level, rising=True)
     rises = rises[(rises >= t_vc + t_off) & (rises <= t_stop)]
@@ -447,6 +456,7 @@ def procedure(folder, values):
         raise dc.WaveformError(f"readings and steps disagree on {', '.join(sorted(stepless))}")
     # periods of the tester's count that the offset limits are for
     dc.figure("offset_window_periods", window)
+    dc.figure("read_err_mv", max(abs(error) for error in read_errors))
     outside = set()
     for name, value in readings.items():
         dc.figure(name, value)

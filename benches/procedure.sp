@@ -34,13 +34,14 @@ Vin vin cm pwl(0 0 {t_pos} 0 {t_pos+t_edge} {-v_step/2}
 + {t_vo} {v_frozen/2} {t_vo+t_edge} {-v_frozen/2} {t_vo_neg} {-v_frozen/2} {t_vo_neg+t_edge} {v_frozen/2}
 + {t_vc} {v_frozen/2} {t_vc+t_edge} 0)
 
-.tran 2n 123.5u 0 1n uic
+.tran 2n 123.5u 0 5n uic
 .control
 set num_threads=1
-save v(dout) v(tpin) i(vavdd) i(vdvdd) i(viref)
+save v(dout) v(tpin) v(xdut.vx) v(xdut.vo) i(vavdd) i(vdvdd) i(viref)
 run
+rusage accept rejected totiter time
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(dout) v(tpin) i(vavdd) i(vdvdd) i(viref)
+wrdata wave.txt v(dout) v(tpin) v(xdut.vx) v(xdut.vo) i(vavdd) i(vdvdd) i(viref)
 .endc
 .end

@@ -10,11 +10,12 @@
 Vip vip cm sin(0 0.075 20k {t_start})
 Vin vin cm sin(0 -0.075 20k {t_start})
 
-.tran 1n 104u 0 1n uic
+.tran 1n 104u 0 5n uic
 .control
 set num_threads=1
 save v(dout) v(vip) v(vin)
 run
+rusage accept rejected totiter time
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(dout) v(vip) v(vin)

@@ -9,11 +9,12 @@
 Vip vip cm pwl(0 -0.1 {t_step} -0.1 {t_step+10n} 0.1)
 Vin vin cm pwl(0 0.1 {t_step} 0.1 {t_step+10n} -0.1)
 
-.tran 1n 27u 0 1n uic
+.tran 1n 27u 0 5n uic
 .control
 set num_threads=1
 save v(dout) v(xdut.vc)
 run
+rusage accept rejected totiter time
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(dout) v(xdut.vc)

@@ -6,11 +6,12 @@
 Vip vip cm 0
 Vin vin cm 0
 
-.tran 1n 8u 0 1n uic
+.tran 1n 8u 0 5n uic
 .control
 set num_threads=1
 save v(dout) v(en) v(xdut.xbias.vg) i(vavdd) i(vdvdd)
 run
+rusage accept rejected totiter time
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(dout) v(en) v(xdut.xbias.vg) i(vavdd) i(vdvdd)

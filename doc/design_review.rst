@@ -398,10 +398,9 @@ Review of the period dither and the odd and even counts
      - minor
      - A runt edge of ph, or avdd ramping up with en already high, can leave the
        register at all zeros, where it stays until en goes low, and the lock returns.
-     - No escape logic: it would add about 20 MOSFETs to every whole-loop run. The
-       datasheet asks for en low while avdd comes up, and en low restores the
-       dither.
-     - doc/datasheet.rst (operating conditions). Not covered by a bench.
+     - First left without escape logic, with en low asked for at power-up. Reopened
+       as G2 and fixed there.
+     - Row ``dither_zero_escape`` (see G2).
    * - D5
      - minor
      - The frozen test modes read the thresholds at the reset code or one shift
@@ -437,3 +436,66 @@ Review of the period dither and the odd and even counts
        run's levels are taken back to the reset code by the same count, and two
        ramps at one input on different codes agree after it.
      - Row model_freq and model_duty at every corner.
+
+Review of the period dither and the model's timeline
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - serious
+     - CI took 18,823 CPU-seconds, about 2.6 hours on a 2-core machine. Every
+       whole-loop deck capped the step at 1 ns, and a larger cap stopped with
+       "timestep too small" at node iref_src.
+     - The named node was not the cause. The kit's OSDI models have no Newton
+       limiting and ngspice retries a failed step from the failed iterate, so a step
+       that leaps into an edge of vo ends the run. Two probes on exp(+-30 (vo - vmid))
+       hold the step short while vo moves, under a 5 ns cap
+       (doc/notes/step_control.rst, with the settings tried and a before-and-after
+       table). The offset bench's windows were shortened from 20 to 16 us, the
+       idle_freq_mismatch row takes its samples from the offset bench's zero-input
+       window, and mode01_running takes its count from the procedure bench.
+     - CPU time printed by .ci/run; per-bench cost in the README's CI section
+       (benches/costs.py on the run folder).
+   * - G2
+     - serious
+     - The LFSR cannot leave all zeros: power-up with en high or a runt edge of ph
+       leaves the count's lock in place.
+     - An AOI gate forces a 1 into the feedback while every stage holds 0 (18
+       MOSFETs); the sequence from the reset state is unchanged.
+     - Row ``dither_zero_escape`` (bench dither_zero, .ic at all zeros, every
+       corner) and the planted fault dither_no_escape.
+   * - G3
+     - minor
+     - The model's first rise came 0.48 us after enable against the transistors'
+       2.03 us, so a record in time meets other dither codes.
+     - The model starts vc at vss and runs the first ramp with a block run's current.
+     - Figures first_rise_model_us, first_rise_loop_us and first_rise_err_ns of the
+       model bench at every corner.
+   * - G4
+     - minor
+     - The model read the frequency 0.7 to 1.9 % fast.
+     - A settling term of OTA1 after each swap, measured in a block run.
+     - Project row ``model_freq_fine`` (1 %) beside the 5 % row;
+       doc/notes/model_frequency.rst.
+   * - G5
+     - minor
+     - The datasheet's block diagram had no dither.
+     - The datasheet shows the README's diagram.
+     - doc/datasheet.rst.
+   * - G6
+     - minor
+     - The guard band of the 256-period offset screen left 78 overkills in 500
+       parts of the population with four times the offset sigma.
+     - The tester counts 1024 periods; the count's error levels off past about 512
+       periods because the dither's 1022-period cycle then meets the clock at the
+       same phases.
+     - doc/procedure_results.rst (escapes and overkill at 256 and 1024 periods);
+       doc/test_procedure.rst.

@@ -22,13 +22,14 @@ WINDOW = {"t_start": 4e-6, "t_pos": 9.5e-6, "t_neg": 20e-6, "t_settle": 2.5e-6, 
 
 
 def transistor_loop(corner):
-    """Duty, frequency and first rise from enable of the whole modulator at 0, +150 and -150 mV DC.
+    """Duty, frequency and first rise from enable of the whole modulator at 0, +150 and -150 mV DC,
+    and the time from enable to the first rise of dout.
 
     Each window holds four whole periods. The rise that opens it, counted from enable, gives the
     model the same dither codes.
     """
     w = WINDOW
-    t_en = 0.2e-6
+    t_en = blocks.ENABLE
     deck = f"""\
 .include {corner.header}
 .include {corner.netlist}
@@ -38,29 +39,33 @@ def transistor_loop(corner):
 .include {ROOT}/benches/harness.sp
 Vip vip cm pwl(0 0 {w['t_pos']:.4g} 0 {w['t_pos'] + 10e-9:.4g} 0.075 {w['t_neg']:.4g} 0.075 {w['t_neg'] + 10e-9:.4g} -0.075)
 Vin vin cm pwl(0 0 {w['t_pos']:.4g} 0 {w['t_pos'] + 10e-9:.4g} -0.075 {w['t_neg']:.4g} -0.075 {w['t_neg'] + 10e-9:.4g} 0.075)
-.tran 1n {w['t_stop']:.4g} 0 1n uic
+.tran 1n {w['t_stop']:.4g} 0 5n uic
 .control
 set num_threads=1
-save v(dout)
+save v(dout) v(en)
 run
+rusage accept rejected totiter time
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(dout)
+wrdata loop.txt v(dout) v(en)
 .endc
 """
     blocks.run(corner, "loop", deck)
-    wave, _ = blocks.table(corner, "loop.txt", ["v(dout)"])
+    wave, _ = blocks.table(corner, "loop.txt", ["v(dout)", "v(en)"])
     level = corner.dvdd / 2
+    enable = blocks.rising_crossing(wave["time"], wave["v(en)"], level)
     windows = [(w["t_start"], w["t_pos"]), (w["t_pos"] + w["t_settle"], w["t_neg"]),
                (w["t_neg"] + w["t_settle"], w["t_stop"])]
     rises = dc.crossings(wave["time"], wave["v(dout)"], level, rising=True)
-    rises = rises[rises > t_en]
+    rises = rises[rises > enable]
+    if not len(rises):
+        raise dc.WaveformError("dout never rises after enable")
     results = []
     for start, stop in windows:
         periods = dc.whole_periods(wave["time"], wave["v(dout)"], level, start, stop, count=4)
         first = int(np.count_nonzero(rises <= periods.starts[0] + 1e-12))
         results.append((periods.duty, periods.frequency, first))
-    return results
+    return results, rises[0] - enable
 
 
 def parameters(corner):
@@ -68,10 +73,12 @@ def parameters(corner):
     vin, up, down = blocks.ota1_currents(corner)
     c_vc, c_cap = blocks.capacitance(corner)
     upper, lower, static = blocks.trips(corner, c_vc, c_cap, vin, up, down, factors)
+    upper, lower = blocks.turns(corner, c_vc, vin, up, down, upper, lower, factors)
+    start = blocks.start(corner, c_vc, vin, up)
     frequency, density = blocks.noise(corner)
     in_band = blocks.band_noise(frequency, density, 10, BAND)
     params = loop.Parameters(c_vc, vin, up, down, upper, lower, in_band / math.sqrt(BAND - 10), corner.name,
-                             factors)
+                             factors, start)
     params.check()
     return params, static, c_cap, in_band, float(np.interp(1e3, frequency, density)), resistance
 
@@ -94,9 +101,11 @@ def main():
             whole = 2 * len(params.dither) * 3
             dc.figure("model_freq_mhz", whole / (rises[whole] - rises[0]) / 1e6)
             return 0
-        measured = transistor_loop(corner)
-        modelled = [loop.duty_and_frequency(params, vin, first_rise=first)
+        measured, first_rise_loop = transistor_loop(corner)
+        # four periods, as the transistor windows hold
+        modelled = [loop.duty_and_frequency(params, vin, pairs=2, first_rise=first)
                     for vin, (_, _, first) in zip(COMPARED, measured)]
+        first_rise_model = loop.dout_edges(params, 0.0, 2 * first_rise_loop + 2e-6).rises[0]
         sndr = spectrum.sndr(params, seed=1)
         locked, locked_at = lock.worst(loop.Parameters(**{**vars(params), "dither": np.ones(1)}))
         dithered, dithered_at = lock.worst(params)
@@ -108,6 +117,9 @@ def main():
     dc.figure("freq_err_pct", max(abs(m[1] - t[1]) / t[1] for m, t in zip(modelled, measured)) * 100)
     dc.figure("duty_err_pp", max(abs(m[0] - t[0]) for m, t in zip(modelled, measured)) * 100)
     dc.figure("sndr_db", sndr)
+    dc.figure("first_rise_model_us", first_rise_model * 1e6)
+    dc.figure("first_rise_loop_us", first_rise_loop * 1e6)
+    dc.figure("first_rise_err_ns", abs(first_rise_model - first_rise_loop) * 1e9)
     dc.figure("timer_error_pp", dithered)
     dc.figure("timer_error_at_cycles", dithered_at)
     dc.figure("timer_error_undithered_pp", locked)
@@ -138,6 +150,10 @@ def main():
     dc.figure("td_down_ns", params.lower.delay[middle] * 1e9)
     dc.figure("ramp_efficiency_up", params.upper.efficiency[middle])
     dc.figure("ramp_efficiency_down", params.lower.efficiency[middle])
+    for side, trip in (("up", params.upper), ("down", params.lower)):
+        for phase in (0, 1):
+            dc.figure(f"late_{side}_ph{phase}_fc", trip.late[phase, middle] * 1e15)
+            dc.figure(f"turn_charge_{side}_ph{phase}_fc", trip.charge[phase, middle] * 1e15)
     dc.figure("noise_uv", in_band * 1e6)
     dc.figure("noise_1khz_nv", density * 1e9)
     dc.figure("rppd_noise_ratio", ratio)

@@ -18,6 +18,12 @@ STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spi
 SWING = 0.5          # V, vo from vmid while OTA1's currents are taken; pair B is fully switched at 0.25 V
 RAMP = 0.4           # V, vc ramps from vmid - RAMP to vmid + RAMP, well past both trips
 TRIP_INPUTS = (-0.2, 0.0, 0.2)
+ENABLE = 0.2e-6      # s, en rises over 5 ns from here in the start run and in the model bench's loop
+START_STEP = 10e-9   # s, steps of the start's current table
+START_MARGIN = 0.2   # V, the start table ends this far below vmid, ahead of the droop before the trip
+TURN_LEAD = 300e-9   # s, vc is free from this long ahead of a trip, or 150 mV if that is longer
+TURN_AFTER = 400e-9  # s, and until this long after it, or until 150 mV back on a slow ramp
+TRANSIT = 4          # forced stretches between turns run at this many times OTA1's slope, 100 ns at least
 DITHER_PAIRS = 72
 DITHER_PAIR = 50e-9
 DITHER_CURRENT = 8e-6
@@ -50,10 +56,12 @@ def fixture(corner, subckt, ramped=False):
     """Supplies, reference, input network and pin loads around the opened top level, as the benches have them.
 
     A transient starts from a power-up ramp with uic, because the operating point of the
-    disabled circuit fails at some corners.
+    disabled circuit fails at some corners. The input's common mode ramps with the supplies, as in
+    the benches: held at avdd/2 from t = 0 it moved the first rise after enable by 15 ns.
     """
     supplies = ("Vavdd avdd 0 pwl(0 0 0.1u {vdd})\nVdvdd dvdd 0 pwl(0 0 0.1u {dvdd})\nVref avdd_ref 0 pwl(0 0 0.1u {vdd})"
-                if ramped else "Vavdd avdd 0 {vdd}\nVdvdd dvdd 0 {dvdd}\nVref avdd_ref 0 {vdd}")
+                "\nVcm cm 0 pwl(0 0 0.1u {vdd/2})"
+                if ramped else "Vavdd avdd 0 {vdd}\nVdvdd dvdd 0 {dvdd}\nVref avdd_ref 0 {vdd}\nVcm cm 0 {vdd/2}")
     return f"""\
 .include {corner.header}
 .include {corner.netlist}
@@ -65,7 +73,6 @@ Iref avdd_ref iref_src 5u
 Riref avdd_ref iref_src 100meg
 XMclamp avdd_ref avdd_ref iref_src avdd_ref sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Viref iref_src iref 0
-Vcm cm 0 {{vdd/2}}
 Eip vip cm vd 0 0.5
 Ein vin cm vd 0 -0.5
 Rip vip inp 1k
@@ -388,6 +395,250 @@ def trip_tables(wave, ramps, parasitic, c_vc, dither=np.ones(1)):
 
     static = {name: float(np.mean(values)) for name, values in levels.items()}
     return table_of(upper), table_of(lower), static
+
+
+def rising_crossing(time, value, level):
+    """First time value rises through level, interpolated."""
+    above = value > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    if not len(index):
+        raise BlockError(f"the waveform never rises through {level:.3g}")
+    k = index[0]
+    return float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
+
+
+def start(corner, c_vc, vin_grid, up):
+    """OTA1's current on the first ramp after enable, from the clamp's release at vss, as a Start.
+
+    The opened top level runs from power-up with en rising at ENABLE and zero input, vc free on
+    C_int. It stops before vc comes within START_MARGIN of vmid, so the table holds the bias and
+    vmid coming up and OTA1's output leaving vss, and none of the droop ahead of the trip.
+    """
+    current = float(np.interp(0.0, vin_grid, up[0]))
+    middle = corner.vdd / 2
+    stop = ENABLE + 0.35e-6 + (middle - START_MARGIN / 2) * c_vc / current
+    deck = fixture(corner, netlist.opened("sdm_open"), ramped=True) + f"""\
+Ven en 0 pwl(0 0 {ENABLE:.6g} 0 {ENABLE + 5e-9:.6g} {{dvdd}})
+Vd vd 0 0
+.tran 1n {stop:.6g} 0 1n uic
+.control
+set num_threads=1
+save v(vc) v(vmid) v(en)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata start.txt v(vc) v(vmid) v(en)
+.endc
+"""
+    run(corner, "start", deck)
+    wave, _ = table(corner, "start.txt", ["v(vc)", "v(vmid)", "v(en)"])
+    return start_table(wave, corner.dvdd / 2, c_vc, current)
+
+
+def start_table(wave, threshold, c_vc, current, step=START_STEP):
+    """Current factor of each step from enable until vc comes within START_MARGIN of the settled vmid."""
+    t = wave["time"]
+    enable = rising_crossing(t, wave["v(en)"], threshold)
+    vmid = float(np.mean(wave["v(vmid)"][t > t[-1] - 100e-9]))
+    reached = t[(t > enable) & (wave["v(vc)"] >= vmid - START_MARGIN)]
+    end = reached[0] if len(reached) else t[-1]
+    settled = float(np.interp(end, t, wave["v(vmid)"]))
+    if abs(settled - vmid) > 2e-3 or abs(np.interp(end - 300e-9, t, wave["v(vmid)"]) - vmid) > 2e-3:
+        raise BlockError("vmid moves by more than 2 mV at the end of the start table")
+    bounds = np.arange(0.0, end - enable, step)
+    if len(bounds) < 20:
+        raise BlockError("the start run holds fewer than 20 steps after enable")
+    vc = np.interp(enable + bounds, t, wave["v(vc)"])
+    factor = c_vc * np.diff(vc) / (step * current)
+    if abs(np.mean(factor[-5:]) - 1) > 0.05:
+        raise BlockError(f"OTA1's current on the first ramp ends at {np.mean(factor[-5:]):.3f} of its DC value")
+    return loop.Start(bounds, factor, vmid)
+
+
+def turn_schedule(corner, slopes, upper, lower, dither, start=1.5e-6, hold=0.2e-6):
+    """PWL points of the forcing source, of its switch (1 forced, 0 free) and of the input, and the turns.
+
+    At each input vc makes two cycles, forced between turns and free from TURN_LEAD ahead of each
+    expected trip to TURN_AFTER after it, longer on a slow ramp back and shorter where a fast one
+    would reach the opposite trip. Two windows that nearly meet are joined. While vc is free the
+    source follows the expected path, so that it takes over again with little step. Each turn is
+    (input, rising, free from, expected trip, free until).
+    """
+    middle = corner.vdd / 2
+    time, level = [0.0, 0.1e-6, start], [0.0, middle - RAMP, middle - RAMP]
+    switch = [(0.0, 1.0)]
+    drive = [(0.0, slopes[0][0])]
+    turns = []
+    rises = 0
+    t, v = start, -RAMP
+
+    def expected(rising, slope, rise_count):
+        # a rise and the fall after it both meet the code of the rise's pair
+        trip_level, delay = (upper if rising else lower).at(slope)
+        trip_level *= float(dither[((rise_count + 1) // 2) % len(dither)])
+        lead = max(TURN_LEAD * slope, 0.15)
+        return trip_level, delay, trip_level - (lead if rising else -lead)
+
+    for vin, up, down in slopes:
+        if drive[-1][1] != vin:
+            drive += [(t, drive[-1][1]), (t + 2e-9, vin)]
+            t += hold
+            time.append(t)
+            level.append(middle + v)
+        free = False
+        for k in range(4):
+            rising = k % 2 == 0
+            sign = 1 if rising else -1
+            slope, back = (up, down) if rising else (down, up)
+            trip_level, delay, release = expected(rising, slope, rises)
+            if not free:
+                # vc may step where the source takes over, so OTA1 gets 100 ns before it is freed
+                t += max(abs(release - v) / (TRANSIT * slope), 100e-9)
+                v = release
+                time.append(t)
+                level.append(middle + v)
+                switch += [(t, 1.0), (t + 1e-9, 0.0)]
+                free, begin = True, t
+            t_trip = t + sign * (trip_level - v) / slope
+            t, v = t_trip + delay, trip_level + sign * slope * delay
+            time += [t_trip, t]
+            level += [middle + trip_level, middle + v]
+            rises += rising
+            opposite, _, next_release = expected(not rising, back, rises)
+            # a fast ramp back stops 50 mV short of the opposite trip
+            t_end = min(t_trip + max(TURN_AFTER, 0.15 / back), t + (sign * (v - opposite) - 0.05) / back)
+            turns.append((vin, rising, begin, t_trip, t_end))
+            v_end = v - sign * back * (t_end - t)
+            if k < 3 and -sign * (next_release - v_end) / back < 100e-9:
+                continue
+            t, v = t_end, v_end
+            time.append(t)
+            level.append(middle + v)
+            switch += [(t, 0.0), (t + 1e-9, 1.0)]
+            free = False
+    time.append(t + 50e-9)
+    level.append(middle + v)
+    return time, level, switch, drive, turns
+
+
+def turns(corner, c_vc, vin_grid, up, down, upper, lower, dither=np.ones(1)):
+    """Late and turn charges of the loop with vc free, set into the trip tables upper and lower.
+
+    The trip run forces vc along a straight ramp through the trip. In the loop vc slows ahead of
+    the trip as pair B starts to steer, and that moves the crossing of vo and the turn, so the
+    turns are run again with vc free on C_int through each of them.
+    """
+    slopes = [(vin, np.interp(vin, vin_grid, up.mean(axis=0)) / c_vc,
+               np.interp(vin, vin_grid, down.mean(axis=0)) / c_vc) for vin in TRIP_INPUTS]
+    time, level, switch, drive, schedule = turn_schedule(corner, slopes, upper, lower, dither)
+
+    def points(pairs):
+        return " ".join(f"{a:.9g} {b:.6g}" for a, b in pairs)
+
+    deck = fixture(corner, netlist.opened("sdm_open"), ramped=True) + f"""\
+Ven en 0 pwl(0 0 {ENABLE:.6g} 0 {ENABLE + 5e-9:.6g} {{dvdd}})
+Vd vd 0 pwl({points(drive)})
+Vforce force 0 pwl({points(zip(time, level))})
+Vswitch hold 0 pwl({points(switch)})
+Sforce vc force hold 0 turn_switch
+.model turn_switch sw vt=0.5 vh=0.2 ron=100 roff=1e12
+.tran 1n {time[-1]:.6g} 0 1n uic
+.control
+set num_threads=1
+save v(vc) v(vo) v(vmid)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata turns.txt v(vc) v(vo) v(vmid)
+.endc
+"""
+    run(corner, "turns", deck)
+    wave, _ = table(corner, "turns.txt", ["v(vc)", "v(vo)", "v(vmid)"])
+    params = loop.Parameters(c_vc, vin_grid, up, down, upper, lower, dither=dither)
+    (upper.late, upper.charge), (lower.late, lower.charge) = turn_charges(wave, schedule, params)
+    return upper, lower
+
+
+def free_turn(t, vc, vo, window, rising, slopes, level, delay):
+    """Late and turn charges over C (V) of one free turn against the model's path through it.
+
+    window is (freed at, expected trip, window end), slopes (s_in, s_in with the ramp's
+    efficiency, s_out with its efficiency), level the trip level at the dither's code and delay
+    the loop delay, all from the tables. vc and vo are from vmid.
+    """
+    begin, expected, end = window
+    coming, ramp, going = slopes
+    sign = 1 if rising else -1
+    inside = (t >= begin) & (t <= end)
+    tw, vow = t[inside], vo[inside] * sign
+    cross = np.nonzero((vow[:-1] <= 0) & (vow[1:] > 0))[0]
+    times = tw[cross] - vow[cross] * (tw[cross + 1] - tw[cross]) / (vow[cross + 1] - vow[cross])
+    if not len(times) or np.min(np.abs(times - expected)) > 200e-9:
+        raise BlockError(f"vo does not cross vmid within 200 ns of the free turn at {expected * 1e6:.3f} us")
+    t_x = float(times[np.argmin(np.abs(times - expected))])
+    t_a = max(t_x - 0.08 / coming, t_x - 400e-9)
+    if t_a < begin + 20e-9:
+        raise BlockError(f"the turn at {t_x * 1e6:.3f} us was freed too late")
+
+    late = (t_x - t_a - sign * (level - float(np.interp(t_a, t, vc))) / ramp) * ramp
+    back = level - sign * 0.1
+    returning = np.nonzero((t > t_x) & (t <= end))[0]
+    past = np.nonzero(sign * (vc[returning] - back) < 0)[0]
+    if not len(past) or past[0] == 0:
+        raise BlockError(f"vc does not come back 100 mV from the trip at {t_x * 1e6:.3f} us in its window")
+    k = returning[past[0]]
+    free_back = t[k - 1] + (back - vc[k - 1]) * (t[k] - t[k - 1]) / (vc[k] - vc[k - 1])
+    turn = (free_back - t_x - delay - (late + coming * delay + 0.1) / going) / (1 / coming + 1 / going)
+    return late, turn
+
+
+def turn_charges(wave, schedule, params):
+    """Late and turn charges of every free turn, as the model's tables on the trip tables' slopes.
+
+    From vc 80 mV ahead of the trip, the model's path is followed as loop.dout_edges runs it: the
+    ramp to the trip level at the dither's code, the run-on for the loop delay, then the next ramp
+    at its own phase's current. The free vo crosses vmid dt_trip after the model's trip, which the
+    late charge C s_in dt_trip puts right. The free vc comes back 100 mV from the trip level
+    later still, and the turn charge Q makes that up, since it adds Q/C (1/s_in + 1/s_out). Both
+    are kept by the phase of the ramp that ends at the turn. Returns (late, charge) for the upper
+    and for the lower trip.
+    """
+    t = wave["time"]
+    reference = float(np.median(wave["v(vmid)"][t > 1.0e-6]))
+    vc = wave["v(vc)"] - reference
+    vo = wave["v(vo)"] - wave["v(vmid)"]
+    found = {}
+    rise = 0
+    for vin, rising, begin, expected, end in schedule:
+        sign = 1 if rising else -1
+        phase = rise % 2
+        rise += rising
+        trip = params.upper if rising else params.lower
+        coming = params.currents(vin, phase)[0 if rising else 1] / params.c_int
+        going = params.currents(vin, rise % 2)[1 if rising else 0] / params.c_int
+        going *= (params.lower if rising else params.upper).efficiency_at(going)
+        ramp = coming * trip.efficiency_at(coming)
+
+        level, delay = trip.at(coming)
+        level *= params.scale(rise // 2 if rising else (rise + 1) // 2)
+        late, turn = free_turn(t, vc, vo, (begin, expected, end), rising, (coming, ramp, going), level, delay)
+        # the trip tables hold each input at the mean of its two phases' slopes
+        key = np.interp(vin, params.vin, (params.i_up if rising else params.i_down).mean(axis=0)) / params.c_int
+        found.setdefault((rising, phase), []).append((key, late * params.c_int, turn * params.c_int))
+
+    tables = []
+    for rising, trip in ((True, params.upper), (False, params.lower)):
+        late, charge = np.zeros((2, len(trip.slope))), np.zeros((2, len(trip.slope)))
+        for phase in (0, 1):
+            for index, slope in enumerate(trip.slope):
+                values = [(a, b) for key, a, b in found.get((rising, phase), [])
+                          if math.isclose(key, slope, rel_tol=1e-6)]
+                if not values:
+                    raise BlockError(f"no free {'upper' if rising else 'lower'} turn in phase {phase} "
+                                     f"at {slope:.4g} V/s")
+                late[phase, index], charge[phase, index] = np.mean(values, axis=0)
+        tables.append((late, charge))
+    return tables
 
 
 def band_noise(frequency, density, low, high):

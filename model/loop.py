@@ -2,9 +2,10 @@
 
 While dout is low, OTA1 charges C_int and vc rises at i_up/C. When vc reaches the upper trip
 level, vo crosses vmid (dout rises and the DEM phase toggles), and vc runs on at the same slope
-for the loop delay until OTA1's current turns. It then falls at i_down/C to the lower trip level,
-dout falls, and vc runs on for the loop delay before it rises again. The currents depend on the
-input and on the phase, the trip levels and delays on the slope.
+for the loop delay and for the turn charge until OTA1's current turns. It then falls at i_down/C
+to the lower trip level, dout falls, and vc runs on again before it rises. The currents depend on
+the input and on the phase, the trip levels, delays, late and turn charges on the slope. A record
+from enable starts with vc at vss, where the clamp releases it.
 """
 
 import dataclasses
@@ -26,10 +27,16 @@ class Trip:
     level: np.ndarray   # vc at the crossing of vo through vmid, V from vmid
     delay: np.ndarray   # from that crossing to the turn of OTA1's current, s
     efficiency: np.ndarray = None  # mean current of the ramp that ends here over OTA1's DC current
+    late: np.ndarray = None        # C, (2, len(slope)) by the phase of the ramp that ends here: trip late with vc free
+    charge: np.ndarray = None      # C, the same shape: turn charge, delivered after the loop delay
 
     def __post_init__(self):
         if self.efficiency is None:
             self.efficiency = np.ones(len(self.slope))
+        if self.late is None:
+            self.late = np.zeros((2, len(self.slope)))
+        if self.charge is None:
+            self.charge = np.zeros((2, len(self.slope)))
 
     def at(self, slope):
         if not self.slope[0] * 0.5 <= slope <= self.slope[-1] * 2:
@@ -40,6 +47,31 @@ class Trip:
 
     def efficiency_at(self, slope):
         return float(np.interp(slope, self.slope, self.efficiency))
+
+    def late_at(self, slope, phase):
+        return float(np.interp(slope, self.slope, self.late[phase]))
+
+    def charge_at(self, slope, phase):
+        return float(np.interp(slope, self.slope, self.charge[phase]))
+
+
+@dataclasses.dataclass
+class Start:
+    """OTA1's current on the first ramp after enable, while the bias comes up and vc leaves vss."""
+
+    time: np.ndarray    # s from enable, ascending from 0: the bounds of the steps
+    factor: np.ndarray  # OTA1's current over its DC value in each step, len(time) - 1
+    vmid: float         # V, vmid above vss once settled: vc starts this far below it
+
+    def check(self):
+        if len(self.time) < 2 or self.time[0] != 0 or np.any(np.diff(self.time) <= 0):
+            raise ParameterError("the start's time steps must ascend from 0")
+        if len(self.factor) != len(self.time) - 1:
+            raise ParameterError("the start needs one current factor a step")
+        if not (np.all(np.isfinite(self.factor)) and np.all(np.isfinite(self.time)) and math.isfinite(self.vmid)):
+            raise ParameterError("a start value is not finite")
+        if np.any(self.factor < -0.5) or np.any(self.factor > 2) or not 0.5 < self.vmid < 3:
+            raise ParameterError("the start's current factors or vmid are out of range")
 
 
 @dataclasses.dataclass
@@ -53,6 +85,7 @@ class Parameters:
     noise: float = 0.0      # V/sqrt(Hz), input-referred, white in the band of interest
     corner: str = "ideal"
     dither: np.ndarray = dataclasses.field(default_factory=lambda: np.ones(1))  # trip scale per code, from reset
+    start: Start = None     # the first ramp from vss after enable; None starts at a lower turn
 
     def scale(self, code):
         """Trip level factor of the dither's code index, counted from the reset state."""
@@ -87,22 +120,29 @@ class Parameters:
     def to_json(self):
         def trip(t):
             return {"slope": t.slope.tolist(), "level": t.level.tolist(), "delay": t.delay.tolist(),
-                    "efficiency": t.efficiency.tolist()}
+                    "efficiency": t.efficiency.tolist(), "late": np.asarray(t.late).tolist(),
+                    "charge": np.asarray(t.charge).tolist()}
+        start = None if self.start is None else {"time": self.start.time.tolist(),
+                                                 "factor": self.start.factor.tolist(), "vmid": self.start.vmid}
         return json.dumps({"corner": self.corner, "c_int": self.c_int, "noise": self.noise,
                            "dither": self.dither.tolist(),
                            "vin": self.vin.tolist(), "i_up": self.i_up.tolist(), "i_down": self.i_down.tolist(),
-                           "upper": trip(self.upper), "lower": trip(self.lower)}, indent=1)
+                           "upper": trip(self.upper), "lower": trip(self.lower), "start": start}, indent=1)
 
     @classmethod
     def from_json(cls, text):
         try:
             data = json.loads(text)
             vin = np.array(data["vin"], float)
-            trips = [Trip(*(np.array(data[side][key], float) for key in ("slope", "level", "delay", "efficiency")))
+            trips = [Trip(*(np.array(data[side][key], float)
+                            for key in ("slope", "level", "delay", "efficiency", "late", "charge")))
                      for side in ("upper", "lower")]
+            start = data["start"]
+            if start is not None:
+                start = Start(np.array(start["time"], float), np.array(start["factor"], float), float(start["vmid"]))
             params = cls(float(data["c_int"]), vin, np.array(data["i_up"], float), np.array(data["i_down"], float),
                          trips[0], trips[1], float(data.get("noise", 0.0)), str(data.get("corner", "")),
-                         np.array(data["dither"], float))
+                         np.array(data["dither"], float), start)
         except (ValueError, KeyError, TypeError) as error:
             raise ParameterError(f"garbled parameters: {error!r}") from None
         params.check()
@@ -131,15 +171,25 @@ class Parameters:
                 raise ParameterError("a trip table is empty, uneven or not ascending in slope")
             if np.any(np.abs(np.asarray(trip.efficiency) - 1) > 0.2):
                 raise ParameterError("a ramp's current is more than 20 % away from OTA1's DC current")
+            trip.late, trip.charge = np.asarray(trip.late, float), np.asarray(trip.charge, float)
+            if trip.late.shape != (2, len(trip.slope)) or trip.charge.shape != (2, len(trip.slope)):
+                raise ParameterError("a turn charge table needs two phases of one value a slope")
+            # a tenth of C_int times the gap would be a different loop
+            limit = 0.1 * self.c_int * (self.upper.level.min() - self.lower.level.max())
+            if np.any(np.abs(trip.late) > limit) or np.any(np.abs(trip.charge) > limit):
+                raise ParameterError("a turn charge is out of range")
         self.dither = np.asarray(self.dither, float)
         if self.dither.ndim != 1 or len(self.dither) < 1 or np.any(self.dither <= 0.5) or np.any(self.dither >= 2):
             raise ParameterError("the dither's trip factors must be a list of values near 1")
         values = [self.c_int, self.noise, self.i_up, self.i_down, self.dither] + [
-            getattr(t, k) for t in (self.upper, self.lower) for k in ("slope", "level", "delay", "efficiency")]
+            getattr(t, k) for t in (self.upper, self.lower)
+            for k in ("slope", "level", "delay", "efficiency", "late", "charge")]
         if not all(np.all(np.isfinite(v)) for v in values):
             raise ParameterError("a parameter is not finite")
         if not self.upper.level.min() > self.lower.level.max():
             raise ParameterError("the upper trip level is not above the lower one")
+        if self.start is not None:
+            self.start.check()
 
 
 @dataclasses.dataclass
@@ -150,6 +200,18 @@ class Edges:
 
 def _input(vin, t):
     return float(vin(t)) if callable(vin) else float(vin)
+
+
+def _trip(params, slope, phase, rising, scale):
+    """Trip level and loop delay that a ramp of this slope and phase meets, with vc free.
+
+    The tables come from a forced ramp. A free vc slows as pair B starts to steer, and vo crosses
+    later, as if the level lay Q_late/C further out.
+    """
+    trip = params.upper if rising else params.lower
+    level, delay = trip.at(slope)
+    late = trip.late_at(slope, phase) / params.c_int
+    return level * scale + (late if rising else -late), delay
 
 
 def _ramp(params, vin, t, height, phase, rising, rng, scale=1.0):
@@ -164,8 +226,7 @@ def _ramp(params, vin, t, height, phase, rising, rng, scale=1.0):
             value += rng.normal(0.0, params.noise / math.sqrt(2 * duration))
         up, down = params.currents(value, phase)
         slope = (up if rising else down) / params.c_int
-        level, delay = trip.at(slope)
-        level *= scale
+        level, delay = _trip(params, slope, phase, rising, scale)
         duration = height(level) / (slope * trip.efficiency_at(slope))
         if duration <= 0:
             raise ParameterError("a ramp has no length: the trip levels and delays overlap")
@@ -173,30 +234,75 @@ def _ramp(params, vin, t, height, phase, rising, rng, scale=1.0):
     return duration, slope, level, delay
 
 
-def dout_edges(params, vin, t_stop, seed=None, phase=0, first_rise=1):
-    """dout's rising and falling edges from t = 0 to t_stop, starting at the lower turn with dout low.
+def _run_on(params, trip, slope, delay, phase):
+    """Time from the trip to the turn: the loop delay, then the turn charge at the incoming current.
 
-    vin is a differential input in V, or a function of time. With a seed, input noise of the
-    parameters' density is added, the same for the same seed. first_rise is the number of the
-    first rise counted from enable, which sets the dither's codes.
+    The turn charge Q is what OTA1 still delivers at the incoming current once the loop delay is
+    over, so the turn lies Q/C further on and the next ramp has Q more to return. That adds
+    Q/I_in + Q/I_out to the period at every turn, as the late charge of the trip does.
+    """
+    return delay + trip.charge_at(slope, phase) / (params.c_int * slope)
+
+
+def _first_ramp(params, vin, phase, scale):
+    """Duration of the ramp from vss after enable, its slope and the trip it meets.
+
+    vc leaves vss at enable and rises with OTA1's current scaled by the start's factor in each
+    step. The factor is taken at zero input and applied against time at any input. Once the table
+    ends, the ramp runs on at the slope and efficiency of a normal ramp.
+    """
+    start = params.start
+    vc = -start.vmid
+    for index, factor in enumerate(start.factor):
+        begin, end = start.time[index], start.time[index + 1]
+        up, _ = params.currents(_input(vin, (begin + end) / 2), phase)
+        slope = up / params.c_int
+        level, delay = _trip(params, slope, phase, True, scale)
+        step = factor * slope * (end - begin)
+        if vc + step >= level:
+            return begin + (level - vc) / (factor * slope), slope, level, delay
+        vc += step
+    end = start.time[-1]
+    duration, slope, level, delay = _ramp(params, vin, end, lambda lv: lv - vc, phase, True, None, scale)
+    return end + duration, slope, level, delay
+
+
+def dout_edges(params, vin, t_stop, seed=None, phase=None, first_rise=1):
+    """dout's rising and falling edges from t = 0 to t_stop.
+
+    A record from rise 1 starts at enable with vc at vss when the parameters hold a start, and
+    otherwise at the lower turn with dout low. vin is a differential input in V, or a function of
+    time. With a seed, input noise of the parameters' density is added, the same for the same
+    seed. first_rise is the number of the first rise counted from enable, which sets the dither's
+    codes and, unless phase is given, the swap phase (reset at enable, toggled at every rise).
     """
     rng = np.random.default_rng(seed) if seed is not None else None
     rise = first_rise
-    level, delay = params.lower.at(params.currents(_input(vin, 0.0), phase)[1] / params.c_int)
-    level *= params.scale(rise // 2)
-    vc = level - params.currents(_input(vin, 0.0), phase)[1] / params.c_int * delay
+    if phase is None:
+        phase = (first_rise - 1) % 2
+    from_enable = params.start is not None and first_rise == 1
+    vc = 0.0
+    if not from_enable:
+        slope = params.currents(_input(vin, 0.0), phase)[1] / params.c_int
+        level, delay = _trip(params, slope, phase, False, params.scale(rise // 2))
+        vc = level - slope * _run_on(params, params.lower, slope, delay, phase)
     t = 0.0
     rises, falls = [], []
     while True:
         upper = params.scale(rise // 2)
-        duration, slope, level, delay = _ramp(params, vin, t, lambda lv: lv - vc, phase, True, rng, upper)
+        if from_enable:
+            duration, slope, level, delay = _first_ramp(params, vin, phase, upper)
+            from_enable = False
+        else:
+            duration, slope, level, delay = _ramp(params, vin, t, lambda lv: lv - vc, phase, True, rng, upper)
         t += duration
         if t > t_stop:
             break
         rises.append(t)
+        run_on = _run_on(params, params.upper, slope, delay, phase)
         phase ^= 1
-        vc = level + slope * delay
-        t += delay
+        vc = level + slope * run_on
+        t += run_on
 
         lower = params.scale((rise + 1) // 2)
         duration, slope, level, delay = _ramp(params, vin, t, lambda lv: vc - lv, phase, False, rng, lower)
@@ -204,8 +310,9 @@ def dout_edges(params, vin, t_stop, seed=None, phase=0, first_rise=1):
         if t > t_stop:
             break
         falls.append(t)
-        vc = level - slope * delay
-        t += delay
+        run_on = _run_on(params, params.lower, slope, delay, phase)
+        vc = level - slope * run_on
+        t += run_on
         rise += 1
     return Edges(np.array(rises), np.array(falls))
 
@@ -222,7 +329,10 @@ def duty_and_frequency(params, vin, pairs=4, first_rise=None):
     start_rise = 1 if first_rise is None else first_rise - first
     if start_rise < 1:
         raise ParameterError(f"a window from rise {first_rise} leaves no rise to settle on")
-    edges = dout_edges(params, vin, (2 * pairs + 3) * period * 1.5, first_rise=start_rise)
+    span = (2 * pairs + 3) * period * 1.5
+    if params.start is not None and start_rise == 1:
+        span += params.start.time[-1] + params.start.vmid * params.c_int / up
+    edges = dout_edges(params, vin, span, first_rise=start_rise)
     rises, falls = edges.rises, edges.falls
     count = 2 * pairs
     if len(rises) < first + count + 1:

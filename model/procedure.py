@@ -3,8 +3,8 @@ transistor samples. Writes model/procedure_limits.json and doc/procedure_results
 
     python3 -m model.procedure [--window PERIODS] SIGNOFF_FOLDER PARAMS_JSON [PARAMS_JSON ...]
 
-SIGNOFF_FOLDER is the output folder of a signoff run or sim of signoff/sdm.toml (its offset and
-idle_freq_mismatch samples); each PARAMS_JSON is a model bench's parameter file at one corner.
+SIGNOFF_FOLDER is the output folder of a signoff run or sim of signoff/sdm.toml (its offset
+samples at the three corners); each PARAMS_JSON is a model bench's parameter file at one corner.
 PERIODS is the offset screen's count at zero input, OFFSET_PERIODS unless given; the limits file
 holds the limits for it, and the populations are also judged at the 256 periods of one window.
 """
@@ -167,18 +167,19 @@ def main(argv):
     try:
         corners = [loop.Parameters.load(path) for path in options.params]
         offsets = sampled_figures(options.folder, "offset", "typical", ["offset_mv", "duty_zero_pct", "slope_pct_per_mv"])
-        idle = [row["freq_mhz"] for prefix in ("slow_cold", "fast_hot")
-                for row in sampled_figures(options.folder, "idle", prefix, ["freq_mhz"])]
-        idle_nominal = {}
+        # each sample's frequency against the mean of its corner's samples, from the offset
+        # bench's zero-input window (the samples of the row idle_freq_mismatch)
+        idle, speed = [], []
         for prefix in ("slow_cold", "fast_hot"):
-            log = os.path.join(options.folder, "spec", "idle", prefix, "post.log")
-            idle_nominal[prefix] = dc.log_figures(log, ["freq_mhz"])["freq_mhz"]
+            freq = np.array([row["freq_mhz"] for row in sampled_figures(options.folder, "offset", prefix,
+                                                                         ["freq_mhz"])])
+            idle += list(freq)
+            speed.append(freq / freq.mean())
 
         # spreads of the mismatch runs
         offset_mv = np.array([row["offset_mv"] for row in offsets])
         slopes = np.array([row["slope_pct_per_mv"] for row in offsets])
-        speed = np.concatenate([np.array(idle[:len(idle) // 2]) / idle_nominal["slow_cold"],
-                                np.array(idle[len(idle) // 2:]) / idle_nominal["fast_hot"]])
+        speed = np.concatenate(speed)
         spread = {"offset_mv": (offset_mv.mean(), offset_mv.std(ddof=1)),
                   "slope_rel": (1.0, slopes.std(ddof=1) / slopes.mean()),
                   "speed_rel": (1.0, speed.std(ddof=1))}
@@ -289,7 +290,7 @@ def report(corners, folder, windows, guards, slope_min, spread, offsets, idle, p
     short, window = windows
     lines = ["Test procedure on model and transistor samples", "=" * 46, "",
              "This file is written by ``make procedure`` (model/procedure.py) from the model's",
-             f"parameters at {', '.join(p.corner for p in corners)} and from the offset and idle mismatch",
+             f"parameters at {', '.join(p.corner for p in corners)} and from the offset mismatch",
              f"samples under ``{relative(folder)}``. The offset screen counts {window} periods at zero input,",
              f"and model/procedure_limits.json holds the limits for that window. Every population is also",
              f"judged with the limits of a {short}-period count, for comparison.",
@@ -319,7 +320,7 @@ def report(corners, folder, windows, guards, slope_min, spread, offsets, idle, p
               f"Offset {spread['offset_mv'][0]:+.3f} mV mean and {spread['offset_mv'][1]:.3f} mV sigma and slope",
               f"{spread['slope_rel'][1] * 100:.2f} % sigma from {len(offsets)} offset samples (extracted core,",
               f"typical); idle frequency {spread['speed_rel'][1] * 100:.2f} % sigma from {len(idle)}",
-              "idle_freq_mismatch samples (slow_cold and fast_hot).", "",
+              "offset samples at slow_cold and fast_hot, each against its corner's mean.", "",
               "Model samples", "-------------", "",
               f"Each population holds {SAMPLES} samples, spread over the corners' parameters in turn. Every",
               "sample is read at both windows.", "",

@@ -76,6 +76,90 @@ def test_stalled_loop_fails():
         loop.duty_and_frequency(ideal(), 0.3)
 
 
+# the start from vss and the turn charges
+
+def with_start(params, vmid=1.65, factor=None, stop=1e-6):
+    time = np.linspace(0.0, stop, int(round(stop / 10e-9)) + 1)
+    params.start = loop.Start(time, np.ones(len(time) - 1) if factor is None else factor(time[:-1]), vmid)
+    return params
+
+
+def with_turn_charges(params, late, charge, phases=(0, 1)):
+    for trip in (params.upper, params.lower):
+        for phase in phases:
+            trip.late[phase] = late
+            trip.charge[phase] = charge
+    return params
+
+
+def test_zero_terms_keep_the_ideal_equations():
+    params = with_turn_charges(with_start(ideal()), 0.0, 0.0)
+    for vin in (0.0, 0.1):
+        duty, frequency = loop.duty_and_frequency(params, vin)
+        x = G_A * vin / I_B
+        assert frequency == pytest.approx(I_B / (4 * C_INT * THRESHOLD) * (1 - x * x), rel=1e-9)
+        assert duty == pytest.approx(0.5 + x / 2, abs=1e-12)
+
+
+@pytest.mark.parametrize("stop", [1e-6, 3e-6])
+def test_first_rise_from_vss_known_answer(stop):
+    # no current for 100 ns, then I_B from vss (1.65 V below vmid) to the trip 0.25 V above vmid
+    params = with_start(ideal(), factor=lambda t: np.where(t < 99e-9, 0.0, 1.0), stop=stop)
+    rises = loop.dout_edges(params, 0.0, 5e-6).rises
+    assert rises[0] == pytest.approx(100e-9 + (1.65 + THRESHOLD) * C_INT / I_B, rel=1e-9)
+    assert rises[1] - rises[0] == pytest.approx(4 * C_INT * THRESHOLD / I_B, rel=1e-9)
+
+
+def test_first_rise_follows_the_start_current_and_input():
+    # twice the current over the first 500 ns saves 500 ns; +0.1 V adds gA vin to I_B
+    base = loop.dout_edges(with_start(ideal()), 0.0, 5e-6).rises[0]
+    fast = loop.dout_edges(with_start(ideal(), factor=lambda t: np.where(t < 499e-9, 2.0, 1.0)), 0.0, 5e-6).rises[0]
+    assert base - fast == pytest.approx(500e-9, rel=1e-9)
+    high = loop.dout_edges(with_start(ideal()), 0.1, 5e-6).rises[0]
+    assert high == pytest.approx((1.65 + THRESHOLD) * C_INT / (I_B + G_A * 0.1), rel=1e-9)
+
+
+def test_window_from_a_later_rise_ignores_the_start():
+    plain = loop.duty_and_frequency(ideal(), 0.1, first_rise=5)
+    assert loop.duty_and_frequency(with_start(ideal()), 0.1, first_rise=5) == pytest.approx(plain, rel=1e-12)
+
+
+@pytest.mark.parametrize("term", ["late", "charge"])
+def test_turn_charge_lengthens_the_period(term):
+    # each of the two turns adds Q (1/I_in + 1/I_out)
+    charge = 2e-15
+    params = with_turn_charges(ideal(), charge if term == "late" else 0.0, charge if term == "charge" else 0.0)
+    for vin in (0.0, 0.1):
+        _, plain = loop.duty_and_frequency(ideal(), vin)
+        _, slow = loop.duty_and_frequency(params, vin)
+        up, down = I_B + G_A * vin, I_B - G_A * vin
+        assert 1 / slow - 1 / plain == pytest.approx(2 * charge * (1 / up + 1 / down), rel=1e-6)
+
+
+def test_late_and_turn_charges_split_the_period_differently():
+    # a late trip delays its own edge: high time gains 2Q/I_down, low time 2Q/I_up;
+    # a turn charge falls after the edge: each half gains Q (1/I_up + 1/I_down)
+    charge, vin = 2e-15, 0.1
+    up, down = I_B + G_A * vin, I_B - G_A * vin
+    plain = loop.dout_edges(ideal(), vin, 12e-6)
+    high, period = plain.falls[2] - plain.rises[2], plain.rises[3] - plain.rises[2]
+    late = loop.dout_edges(with_turn_charges(ideal(), charge, 0.0), vin, 12e-6)
+    assert late.falls[2] - late.rises[2] - high == pytest.approx(2 * charge / down, rel=1e-6)
+    assert late.rises[3] - late.rises[2] - period == pytest.approx(2 * charge * (1 / up + 1 / down), rel=1e-6)
+    turn = loop.dout_edges(with_turn_charges(ideal(), 0.0, charge), vin, 12e-6)
+    assert turn.falls[2] - turn.rises[2] - high == pytest.approx(charge * (1 / up + 1 / down), rel=1e-6)
+
+
+def test_turn_charge_follows_the_phase_of_its_ramp():
+    # a charge in phase 1 of the upper turn only: rise 1 ends a phase 0 ramp, rise 2 a phase 1 ramp
+    charge = 3e-15
+    params = ideal()
+    params.upper.charge[1] = charge
+    edges = loop.dout_edges(params, 0.0, 6e-6)
+    highs = edges.falls[:2] - edges.rises[:2]
+    assert highs[1] - highs[0] == pytest.approx(2 * charge / I_B, rel=1e-6)
+
+
 # parameter file
 
 def test_parameter_file_round_trip(tmp_path):
@@ -83,6 +167,14 @@ def test_parameter_file_round_trip(tmp_path):
     path.write_text(ideal(delay=3e-9).to_json())
     loaded = loop.Parameters.load(str(path))
     assert loop.duty_and_frequency(loaded, 0.1) == pytest.approx(loop.duty_and_frequency(ideal(delay=3e-9), 0.1))
+
+
+def test_parameter_file_keeps_the_start_and_the_turn_charges():
+    params = with_turn_charges(with_start(ideal(delay=3e-9)), 2e-15, 1e-15)
+    loaded = loop.Parameters.from_json(params.to_json())
+    assert loaded.upper.late[1] == pytest.approx([2e-15, 2e-15])
+    assert loaded.lower.charge[0] == pytest.approx([1e-15, 1e-15])
+    assert loop.dout_edges(loaded, 0.05, 6e-6).rises == pytest.approx(loop.dout_edges(params, 0.05, 6e-6).rises)
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -97,9 +189,17 @@ def test_missing_parameter_file_fails(tmp_path):
     lambda data: data["upper"].update(level=[-1.0, -1.0]),
     lambda data: data.update(vin=list(reversed(data["vin"]))),
     lambda data: data.update(c_int=float("nan")),
+    lambda data: data.pop("start"),
+    lambda data: data["start"].update(time=data["start"]["time"][1:]),
+    lambda data: data["start"].update(factor=data["start"]["factor"][:-1]),
+    lambda data: data["start"].update(vmid="mid"),
+    lambda data: data["lower"].pop("late"),
+    lambda data: data["upper"].update(charge=[[0.0, 0.0]]),
+    lambda data: data["lower"].update(charge=[[0.0, float("nan")], [0.0, 0.0]]),
+    lambda data: data["upper"].update(late=[[1e-12, 0.0], [0.0, 0.0]]),
 ])
 def test_garbled_parameter_file_fails(change):
-    data = json.loads(ideal().to_json())
+    data = json.loads(with_start(ideal()).to_json())
     change(data)
     with pytest.raises(loop.ParameterError):
         loop.Parameters.from_json(json.dumps(data))
@@ -146,6 +246,91 @@ def test_trip_without_a_crossing_fails():
     wave["v(vo)"] = np.full_like(wave["time"], 1.15)
     with pytest.raises(blocks.BlockError):
         blocks.trip_tables(wave, ramps, 0.0, C_INT)
+
+
+def test_start_table_known_answer():
+    # en at 0.2 us, vc still for 100 ns, then 1 V/us: 4 uA on 4 pF is factor 1 of a 4 uA DC current
+    t = np.arange(0, 2.5e-6, 1e-9)
+    vc = np.clip(t - 0.3e-6, 0, None) * 1e6
+    wave = {"time": t, "v(vc)": vc, "v(vmid)": np.full_like(t, 1.65),
+            "v(en)": np.interp(t, [0, 0.199e-6, 0.201e-6, 1], [0, 0, 1.2, 1.2])}
+    start = blocks.start_table(wave, 0.6, 4e-12, 4e-6)
+    assert start.vmid == pytest.approx(1.65)
+    assert start.time[-1] == pytest.approx((1.65 - blocks.START_MARGIN) * 1e-6 + 0.1e-6, abs=11e-9)
+    assert start.factor[:10] == pytest.approx(np.zeros(10), abs=1e-6)
+    assert start.factor[11:] == pytest.approx(np.ones(len(start.factor) - 11), abs=1e-6)
+    wave["v(vc)"] = vc * 2
+    assert blocks.start_table(wave, 0.6, 2e-12, 4e-6).factor[-1] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("change", ["vmid_moves", "unsettled", "no_enable"])
+def test_start_table_refuses_a_bad_run(change):
+    t = np.arange(0, 2.5e-6, 1e-9)
+    wave = {"time": t, "v(vc)": np.clip(t - 0.3e-6, 0, None) * 1e6, "v(vmid)": np.full_like(t, 1.65),
+            "v(en)": np.interp(t, [0, 0.199e-6, 0.201e-6, 1], [0, 0, 1.2, 1.2])}
+    if change == "vmid_moves":
+        wave["v(vmid)"] = 1.65 + 0.02 * t / t[-1]
+    elif change == "unsettled":
+        wave["v(vc)"] = np.clip(t - 0.3e-6, 0, None) * 0.9e6
+    else:
+        wave["v(en)"] = np.zeros_like(t)
+    with pytest.raises(blocks.BlockError):
+        blocks.start_table(wave, 0.6, 4e-12, 4e-6)
+
+
+def free_turn_wave(rising, coming, going, level, delay, late, turn):
+    """vc of one free turn from 300 mV ahead of the trip: the trip late by late/s_in, the turn
+    turn/s_in after the loop delay, then back at s_out. vo crosses vmid at the trip."""
+    sign = 1 if rising else -1
+    t = np.arange(0, 1.2e-6, 0.5e-9)
+    t_x = 0.2e-6
+    trip_level = level + sign * late
+    t_turn = t_x + delay + turn / coming
+    peak = trip_level + sign * coming * (t_turn - t_x)
+    vc = np.where(t < t_turn, trip_level + sign * coming * (t - t_x), peak - sign * going * (t - t_turn))
+    vo = sign * np.interp(t, [0, t_x - 1e-9, t_x + 1e-9, 1], [-0.5, -0.5, 0.5, 0.5])
+    return t, vc, vo, (0.0, t_x, 1.1e-6)
+
+
+@pytest.mark.parametrize("rising, coming, going, late, turn", [
+    (True, 1e6, 1e6, 2e-3, 1e-3),
+    (True, 1.5e6, 0.5e6, 1e-3, 2e-3),
+    (False, 0.5e6, 1.5e6, 3e-3, -0.5e-3),
+    (False, 1e6, 1e6, 0.0, 0.0),
+])
+def test_free_turn_known_answer(rising, coming, going, late, turn):
+    level = 0.24 if rising else -0.24
+    t, vc, vo, window = free_turn_wave(rising, coming, going, level, 3e-9, late, turn)
+    found = blocks.free_turn(t, vc, vo, window, rising, (coming, coming, going), level, 3e-9)
+    assert found == pytest.approx((late, turn), abs=2e-6)
+
+
+def test_turn_schedule_frees_every_turn_ahead_of_its_trip():
+    class Corner:
+        vdd = 3.3
+    params = ideal(delay=3e-9)
+    slopes = [(vin, (I_B + G_A * vin) / C_INT, (I_B - G_A * vin) / C_INT) for vin in blocks.TRIP_INPUTS]
+    time, level, switch, drive, turns = blocks.turn_schedule(Corner, slopes, params.upper, params.lower, params.dither)
+    assert np.all(np.diff(time) > 0) and np.all(np.diff([s[0] for s in switch]) > 0)
+    assert [turn[1] for turn in turns] == [True, False] * 6
+    for vin, rising, begin, trip, end in turns:
+        up, down = dict((s[0], s[1:]) for s in slopes)[vin]
+        slope, back = (up, down) if rising else (down, up)
+        # freed 150 mV ahead at least, and free until vc is 100 mV back
+        assert trip - begin >= 0.15 / slope - 1e-12
+        assert end > trip + 3e-9 + (0.1 + slope * 3e-9) / back
+        # the source lets vc go over the whole window
+        assert np.interp(trip, [s[0] for s in switch], [s[1] for s in switch]) == 0
+    # at zero input the four turns are one free stretch
+    assert len({turn[2] for turn in turns if turn[0] == 0.0}) == 1
+
+
+def test_free_turn_without_its_crossing_fails():
+    t, vc, vo, window = free_turn_wave(True, 1e6, 1e6, 0.24, 3e-9, 1e-3, 1e-3)
+    with pytest.raises(blocks.BlockError):
+        blocks.free_turn(t, vc, -vo, window, True, (1e6, 1e6, 1e6), 0.24, 3e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.free_turn(t, vc, vo, (0.19e-6, 0.2e-6, 1.1e-6), True, (1e6, 1e6, 1e6), 0.24, 3e-9)
 
 
 def test_band_noise_of_a_flat_density():

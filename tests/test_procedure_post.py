@@ -32,7 +32,8 @@ def pulses(start, stop, period, duties):
 
 
 def sequence_wave(values, zero=(0.495, 0.515), period=1e-6, pos=(0.83, 0.85), neg=(0.15, 0.17),
-                levels=(-0.240, 0.260, 0.480, -0.470), mode01=(12e-6, 5e-6), drawn=(0.30e-6, 0.12e-6, 0.05e-6)):
+                levels=(-0.240, 0.260, 0.480, -0.470), mode01=(12e-6, 5e-6), drawn=(0.30e-6, 0.12e-6, 0.05e-6),
+                read_errors=(0.002, -0.003, 0.004, -0.009)):
     """Waveforms that the tester's sequence would give, with known duties, pin levels and currents."""
     v = values
     mid = v["vdd"] / 2
@@ -56,6 +57,15 @@ def sequence_wave(values, zero=(0.495, 0.515), period=1e-6, pos=(0.83, 0.85), ne
         pin += [(step + EDGE, pin[-1][1]), (step + 2e-6, mid + level)]
     pin += [(v["t_vc"], pin[-1][1]), (v["t_vc"] + EDGE, 0.5)]
 
+    # the selected nodes: vx and vo at the frozen levels, each pin level off by read_errors
+    vx = [(0.0, mid), (v["t_vx"] + v["t_off"], mid)]
+    vo = [(0.0, mid), (v["t_vo"] + v["t_off"], mid)]
+    for node, steps, node_levels, node_errors in (
+            (vx, (v["t_vx"] + v["t_off"], v["t_vx_neg"]), levels[:2], read_errors[:2]),
+            (vo, (v["t_vo"] + v["t_off"], v["t_vo_neg"]), levels[2:], read_errors[2:])):
+        for step, level, error in zip(steps, node_levels, node_errors):
+            node += [(step + EDGE, node[-1][1]), (step + 2e-6, mid + level - error)]
+
     # supply currents: disabled until t_on, then running
     avdd, dvdd, iref = drawn
     on = v["t_on"]
@@ -64,7 +74,7 @@ def sequence_wave(values, zero=(0.495, 0.515), period=1e-6, pos=(0.83, 0.85), ne
                 "i(viref)": [(0.0, iref), (on, iref), (on + EDGE, 5e-6)]}
 
     end = v["t_stop"] + 10e-9
-    columns = {"v(dout)": dout, "v(tpin)": pin, **currents}
+    columns = {"v(dout)": dout, "v(tpin)": pin, "v(xdut.vx)": vx, "v(xdut.vo)": vo, **currents}
     for points in columns.values():
         points.append((end, points[-1][1]))
         assert all(b[0] > a[0] for a, b in zip(points, points[1:]))
@@ -130,6 +140,7 @@ def test_known_readings(run, capsys):
     assert figures["swing_hi_mv"] == pytest.approx(480.0, abs=0.01)
     assert figures["swing_lo_mv"] == pytest.approx(-470.0, abs=0.01)
     assert figures["swing_mv"] == pytest.approx(950.0, abs=0.01)
+    assert figures["read_err_mv"] == pytest.approx(9.0, abs=0.01)
     window = values["t_stop"] - values["t_vc"] - values["t_off"]
     periods = len(np.arange(12e-6, window - 5e-6, 5e-6)) - 1
     assert periods >= 3
@@ -297,6 +308,26 @@ def test_waveform_without_tpin_fails(run, capsys):
     assert post_run(capsys)[0] == 1
 
 
+@pytest.mark.parametrize("errors, worst", [((-0.012, 0.003, 0.004, -0.001), 12.0),
+                                           ((0.001, 0.003, 0.004, -0.0125), 12.5),
+                                           ((0.0, 0.0, 0.0, 0.0), 0.0)])
+def test_read_error_is_the_worst_of_the_four_levels(run, capsys, errors, worst):
+    folder, values = run
+    write(folder / "wave.txt", sequence_wave(values, read_errors=errors))
+    code, figures = post_run(capsys)
+    assert code == 0
+    assert figures["read_err_mv"] == pytest.approx(worst, abs=0.01)
+
+
+@pytest.mark.parametrize("node", ["v(xdut.vx)", "v(xdut.vo)"])
+def test_waveform_without_a_selected_node_fails(run, capsys, node):
+    folder, values = run
+    wave = sequence_wave(values)
+    del wave[node]
+    write(folder / "wave.txt", wave)
+    assert post_run(capsys)[0] == 1
+
+
 def test_run_cut_short_fails(run, capsys):
     folder, values = run
     wave = sequence_wave(values)
@@ -335,7 +366,7 @@ def test_deck_steps_in_order(tmp_path):
     tran = [line.split() for line in (tmp_path / "run.sp").read_text().splitlines() if line.startswith(".tran")]
     assert len(tran) == 1
     assert post.spice_number(tran[0][2]) == pytest.approx(v["t_stop"])
-    assert post.spice_number(tran[0][4]) <= 1e-9
+    assert post.spice_number(tran[0][4]) <= 5e-9
 
 
 def test_mode01_is_counted_over_the_testers_window(tmp_path):

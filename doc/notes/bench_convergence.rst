@@ -36,8 +36,10 @@ Fix
   idle, startup and muxread benches at all three corners then ran clean.
 * The reference is 5 uA with 100 MOhm of output resistance and a pmos clamp to its
   own supply, bulk on the supply, so the pin sits just above avdd while en is low.
-* Every top-level deck limits the transient step to 1 ns. With a 1 ns maximum step
-  every failing case ran through, at every corner.
+* Every top-level deck limited the transient step to 1 ns. With a 1 ns maximum step
+  every failing case ran through, at every corner. That limit set the cost of every
+  whole-loop run, and its cause was found later: see step_control.rst, which also
+  gives the step control that replaced it.
 * signoff/sdm.toml no longer sets itl4 = 100 (transient iterations per step), a
   leftover of the same search. It was not needed once the step limit and the supply
   ramp were in: the whole sign-off run and the crossings (doc/crossings.rst) ran
