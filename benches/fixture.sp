@@ -5,7 +5,7 @@
 * on every node (pA at avdd) keeps floating nodes defined. Decks limit the step to
 * 5 ns, and the step-control probes at the end hold it short through each edge of vo.
 .option rshunt=1e12
-.param t_ramp=0.1u cm_shift=0 ripple=0 f_ripple=100k t_ripple=0
+.param t_ramp=0.1u cm_shift=0 ripple=0 f_ripple=100k t_ripple=0 step_control=1
 
 * avdd ripple in series, for a deck that sets its amplitude after including this
 * file (the last .param wins). Without it the netlist stays as it was, so the
@@ -44,10 +44,13 @@ Xdut inp inn iref en tsel1 tsel0 tpin dout avdd dvdd 0 sdm
 * of vo ends the run (doc/notes/step_control.rst). These probes put exp(+-30 (vo -
 * vmid)) on 1 nF. The truncation-error control then keeps vo's change to a few mV a step
 * while vo moves, and lets the step grow to the deck's limit while vo sits at either
-* rail. They load no node of the modulator.
+* rail. They load no node of the modulator. A deck that sets step_control=0 after
+* including this file runs without them and limits its step to 1 ns instead.
+.if (step_control == 1)
 Bstep_up 0 step_up I = exp(30*max(-0.8, min(0.8, v(xdut.vo,xdut.vmid))))
 Rstep_up step_up 0 1m
 Cstep_up step_up 0 1n
 Bstep_down 0 step_down I = exp(-30*max(-0.8, min(0.8, v(xdut.vo,xdut.vmid))))
 Rstep_down step_down 0 1m
 Cstep_down step_down 0 1n
+.endif

@@ -5,6 +5,10 @@
 .param t_vx=43.5u t_vx_neg=49.5u t_vo=55.5u t_vo_neg=64.5u t_vc=72.5u t_stop=123.5u
 .param t_off=1u t_edge=5n t_read=0.2u v_step=0.2 v_frozen=0.45
 .include $ROOT/benches/fixture.sp
+* The tester's sequence enables the loop four times, and the restart with vo loaded by the
+* pin (mode 11) stopped with the step control's 5 ns steps (doc/notes/step_control.rst), so
+* this deck keeps the 1 ns limit without the probes.
+.param step_control=0
 
 * Mode 01 is counted over the tester's 50 us from en. The first ramp from the clamped vc
 * takes 13 to 16 us and a period 5 to 7 us, so a good part shows at least twice the limit.
@@ -34,7 +38,7 @@ Vin vin cm pwl(0 0 {t_pos} 0 {t_pos+t_edge} {-v_step/2}
 + {t_vo} {v_frozen/2} {t_vo+t_edge} {-v_frozen/2} {t_vo_neg} {-v_frozen/2} {t_vo_neg+t_edge} {v_frozen/2}
 + {t_vc} {v_frozen/2} {t_vc+t_edge} 0)
 
-.tran 2n 123.5u 0 5n uic
+.tran 2n 123.5u 0 1n uic
 .control
 set num_threads=1
 save v(dout) v(tpin) v(xdut.vx) v(xdut.vo) i(vavdd) i(vdvdd) i(viref)

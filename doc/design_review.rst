@@ -476,15 +476,20 @@ Review of the period dither and the model's timeline
      - minor
      - The model's first rise came 0.48 us after enable against the transistors'
        2.03 us, so a record in time meets other dither codes.
-     - The model starts vc at vss and runs the first ramp with a block run's current.
+     - The model starts vc at vss and runs the first ramp with OTA1's current from a
+       start block run (doc/notes/model_start.rst). The first rises now agree within
+       7 to 9 ns, the output buffer's delay, which the model leaves out.
      - Figures first_rise_model_us, first_rise_loop_us and first_rise_err_ns of the
        model bench at every corner.
    * - G4
      - minor
      - The model read the frequency 0.7 to 1.9 % fast.
-     - A settling term of OTA1 after each swap, measured in a block run.
-     - Project row ``model_freq_fine`` (1 %) beside the 5 % row;
-       doc/notes/model_frequency.rst.
+     - OTA1 settles within 50 ns of a swap, inside the trip tables, so that was not the
+       term. The bench compared eight model periods with four transistor periods, and a
+       free vc turns later than a forced one. The model now counts the same four
+       periods and carries a late charge and a turn charge for each turn, measured with
+       vc free in a block run (doc/notes/model_frequency.rst, three attempts).
+     - Project row ``model_freq_fine`` (1 %) beside the 5 % row, at every corner.
    * - G5
      - minor
      - The datasheet's block diagram had no dither.

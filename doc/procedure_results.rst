@@ -2,131 +2,236 @@ Test procedure on model and transistor samples
 ==============================================
 
 This file is written by ``make procedure`` (model/procedure.py) from the model's
-parameters at typical, slow_cold, fast_hot and from the offset and idle mismatch
-samples under ``build/procedure_samples``.
+parameters at typical, slow_cold, fast_hot and from the offset mismatch
+samples under ``build/procedure_samples``. The offset screen counts 1024 periods at zero input,
+and model/procedure_limits.json holds the limits for that window. Every population is also
+judged with the limits of a 256-period count, for comparison.
 
 Guard band
 ----------
 
-The smallest slope of duty against input over the corners is 0.1648 %/mV, so 6 mV
-is 0.989 pp of duty. The 64 MHz count of 256 periods at zero input,
-odd and even periods apart, with the period dither running, errs by at most
-0.0905 pp rms over idle periods from 43 to 107 timer cycles (typical 0.0860 pp at 43.00 cycles, slow_cold 0.0851 pp at 45.90 cycles, fast_hot 0.0905 pp at 43.00 cycles).
-The input noise scatters the duty of 256 periods by 0.0264 pp (one sigma, 40 runs of
-the typical part). The guard band is three times their root sum square, 0.283 pp, and
-the duty at zero input must lie within 50 -+ 0.706 %.
+The smallest slope of duty against input over the corners is 0.1647 %/mV, so 6 mV
+is 0.988 pp of duty. The guard band is three times the root sum square of
+two terms. The first is the count error, the worst rms error of the 64 MHz count at zero input
+(odd and even periods apart, period dither running) over idle periods from 43 to 107 timer
+cycles at any corner. The second is the input noise, the sigma of the duty of the count over
+40 runs of the typical part. The count time is that of the slowest part that passes (0.6 MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Periods
+     - Count error (pp)
+     - Input noise (pp)
+     - Guard band (pp)
+     - Duty at zero input (%)
+     - Count time (ms)
+   * - 256
+     - 0.0885
+     - 0.0267
+     - 0.277
+     - 50 -+ 0.711
+     - 0.43
+   * - 1024
+     - 0.0721
+     - 0.0106
+     - 0.219
+     - 50 -+ 0.769
+     - 1.71
+
+The worst count error at each corner, and the idle period where it occurs:
+
+- 256 periods: typical 0.0885 pp at 43.00 cycles, slow_cold 0.0830 pp at 43.00 cycles, fast_hot 0.0885 pp at 43.00 cycles
+- 1024 periods: typical 0.0634 pp at 43.91 cycles, slow_cold 0.0580 pp at 45.82 cycles, fast_hot 0.0721 pp at 43.91 cycles
 
 Spreads
 -------
 
-Offset -0.015 mV mean and 0.837 mV sigma and slope
-1.44 % sigma from 40 offset samples (extracted core,
-typical); idle frequency 2.04 % sigma from 20
-idle_freq_mismatch samples (slow_cold and fast_hot).
+Offset -0.112 mV mean and 0.903 mV sigma and slope
+1.45 % sigma from 40 offset samples (extracted core,
+typical); idle frequency 2.16 % sigma from 20
+offset samples at slow_cold and fast_hot, each against its corner's mean.
 
 Model samples
 -------------
 
-Each population holds 500 samples, spread over the corners' parameters in turn.
+Each population holds 500 samples, spread over the corners' parameters in turn. Every
+sample is read at both windows.
 
 .. list-table::
    :header-rows: 1
 
    * - Population
      - Beyond a limit
-     - Escapes
-     - Overkill
+     - Escapes, 256
+     - Overkill, 256
+     - Escapes, 1024
+     - Overkill, 1024
    * - as measured
      - 0
      - 0
      - 0
-   * - offset sigma x4
-     - 28
      - 0
-     - 78
+     - 0
+   * - offset sigma x4
+     - 45
+     - 0
+     - 79
+     - 0
+     - 62
 
-- overkill, offset sigma x4, sample 5 (fast_hot): offset -5.78 mV, readings duty_zero_pct 48.908, freq_mhz 1.274, span_pp 72.435
-- overkill, offset sigma x4, sample 11 (fast_hot): offset +4.06 mV, readings duty_zero_pct 50.760, freq_mhz 1.270, span_pp 72.887
-- overkill, offset sigma x4, sample 12 (typical): offset +4.82 mV, readings duty_zero_pct 50.799, freq_mhz 1.000, span_pp 68.118
-- overkill, offset sigma x4, sample 17 (fast_hot): offset +4.03 mV, readings duty_zero_pct 50.752, freq_mhz 1.311, span_pp 74.040
-- overkill, offset sigma x4, sample 26 (fast_hot): offset -3.82 mV, readings duty_zero_pct 49.284, freq_mhz 1.254, span_pp 71.489
-- overkill, offset sigma x4, sample 35 (fast_hot): offset +5.49 mV, readings duty_zero_pct 50.915, freq_mhz 1.281, span_pp 72.974
-- overkill, offset sigma x4, sample 37 (slow_cold): offset -3.86 mV, readings duty_zero_pct 49.250, freq_mhz 0.884, span_pp 65.220
-- overkill, offset sigma x4, sample 41 (fast_hot): offset -4.81 mV, readings duty_zero_pct 49.104, freq_mhz 1.265, span_pp 72.008
-- overkill, offset sigma x4, sample 42 (typical): offset -5.04 mV, readings duty_zero_pct 49.056, freq_mhz 1.048, span_pp 68.147
-- overkill, offset sigma x4, sample 52 (slow_cold): offset +5.37 mV, readings duty_zero_pct 50.850, freq_mhz 0.846, span_pp 64.501
-- overkill, offset sigma x4, sample 53 (fast_hot): offset +5.12 mV, readings duty_zero_pct 50.837, freq_mhz 1.275, span_pp 72.708
-- overkill, offset sigma x4, sample 83 (fast_hot): offset +4.85 mV, readings duty_zero_pct 50.889, freq_mhz 1.289, span_pp 72.474
-- overkill, offset sigma x4, sample 85 (slow_cold): offset -5.28 mV, readings duty_zero_pct 49.053, freq_mhz 0.874, span_pp 64.915
-- overkill, offset sigma x4, sample 86 (fast_hot): offset -4.90 mV, readings duty_zero_pct 49.102, freq_mhz 1.262, span_pp 70.375
-- overkill, offset sigma x4, sample 93 (typical): offset +4.52 mV, readings duty_zero_pct 50.774, freq_mhz 1.022, span_pp 68.939
-- overkill, offset sigma x4, sample 96 (typical): offset -4.73 mV, readings duty_zero_pct 49.151, freq_mhz 1.038, span_pp 68.976
-- overkill, offset sigma x4, sample 98 (fast_hot): offset +5.72 mV, readings duty_zero_pct 51.071, freq_mhz 1.280, span_pp 73.337
-- overkill, offset sigma x4, sample 104 (fast_hot): offset -4.81 mV, readings duty_zero_pct 49.163, freq_mhz 1.275, span_pp 70.625
-- overkill, offset sigma x4, sample 120 (typical): offset +4.49 mV, readings duty_zero_pct 50.715, freq_mhz 1.028, span_pp 67.855
-- overkill, offset sigma x4, sample 123 (typical): offset -5.11 mV, readings duty_zero_pct 49.084, freq_mhz 1.072, span_pp 68.214
-- overkill, offset sigma x4, sample 125 (fast_hot): offset -3.50 mV, readings duty_zero_pct 49.288, freq_mhz 1.282, span_pp 71.890
-- overkill, offset sigma x4, sample 130 (slow_cold): offset -4.41 mV, readings duty_zero_pct 49.289, freq_mhz 0.873, span_pp 64.366
-- overkill, offset sigma x4, sample 131 (fast_hot): offset -5.05 mV, readings duty_zero_pct 49.141, freq_mhz 1.316, span_pp 71.858
-- overkill, offset sigma x4, sample 137 (fast_hot): offset -4.80 mV, readings duty_zero_pct 49.237, freq_mhz 1.302, span_pp 70.622
-- overkill, offset sigma x4, sample 150 (typical): offset +5.10 mV, readings duty_zero_pct 50.809, freq_mhz 1.053, span_pp 67.770
-- overkill, offset sigma x4, sample 153 (typical): offset -5.60 mV, readings duty_zero_pct 49.081, freq_mhz 1.034, span_pp 68.066
-- overkill, offset sigma x4, sample 157 (slow_cold): offset +5.06 mV, readings duty_zero_pct 50.899, freq_mhz 0.859, span_pp 65.594
-- overkill, offset sigma x4, sample 158 (fast_hot): offset +4.11 mV, readings duty_zero_pct 50.727, freq_mhz 1.266, span_pp 72.489
-- overkill, offset sigma x4, sample 174 (typical): offset -5.18 mV, readings duty_zero_pct 49.117, freq_mhz 1.060, span_pp 68.602
-- overkill, offset sigma x4, sample 187 (slow_cold): offset +5.19 mV, readings duty_zero_pct 50.874, freq_mhz 0.855, span_pp 63.522
-- overkill, offset sigma x4, sample 189 (typical): offset +4.73 mV, readings duty_zero_pct 50.825, freq_mhz 1.017, span_pp 69.125
-- overkill, offset sigma x4, sample 191 (fast_hot): offset +4.65 mV, readings duty_zero_pct 50.787, freq_mhz 1.235, span_pp 70.774
-- overkill, offset sigma x4, sample 197 (fast_hot): offset -5.21 mV, readings duty_zero_pct 49.028, freq_mhz 1.239, span_pp 71.373
-- overkill, offset sigma x4, sample 201 (typical): offset +4.08 mV, readings duty_zero_pct 50.747, freq_mhz 1.055, span_pp 68.754
-- overkill, offset sigma x4, sample 203 (fast_hot): offset +4.68 mV, readings duty_zero_pct 50.794, freq_mhz 1.282, span_pp 72.162
-- overkill, offset sigma x4, sample 220 (slow_cold): offset -5.54 mV, readings duty_zero_pct 49.038, freq_mhz 0.878, span_pp 66.199
-- overkill, offset sigma x4, sample 224 (fast_hot): offset -4.87 mV, readings duty_zero_pct 49.158, freq_mhz 1.277, span_pp 70.021
-- overkill, offset sigma x4, sample 226 (slow_cold): offset +5.21 mV, readings duty_zero_pct 50.789, freq_mhz 0.847, span_pp 65.959
-- overkill, offset sigma x4, sample 229 (slow_cold): offset +5.28 mV, readings duty_zero_pct 50.850, freq_mhz 0.846, span_pp 67.417
-- overkill, offset sigma x4, sample 230 (fast_hot): offset -5.99 mV, readings duty_zero_pct 48.895, freq_mhz 1.307, span_pp 73.912
-- overkill, offset sigma x4, sample 247 (slow_cold): offset -5.43 mV, readings duty_zero_pct 49.004, freq_mhz 0.880, span_pp 66.248
-- overkill, offset sigma x4, sample 248 (fast_hot): offset +4.87 mV, readings duty_zero_pct 50.972, freq_mhz 1.290, span_pp 73.687
-- overkill, offset sigma x4, sample 261 (typical): offset -5.19 mV, readings duty_zero_pct 49.090, freq_mhz 1.042, span_pp 68.761
-- overkill, offset sigma x4, sample 271 (slow_cold): offset -4.93 mV, readings duty_zero_pct 49.246, freq_mhz 0.882, span_pp 66.370
-- overkill, offset sigma x4, sample 272 (fast_hot): offset +5.36 mV, readings duty_zero_pct 50.941, freq_mhz 1.323, span_pp 71.611
-- overkill, offset sigma x4, sample 278 (fast_hot): offset -5.37 mV, readings duty_zero_pct 49.024, freq_mhz 1.240, span_pp 69.609
-- overkill, offset sigma x4, sample 279 (typical): offset +5.65 mV, readings duty_zero_pct 51.023, freq_mhz 1.057, span_pp 70.214
-- overkill, offset sigma x4, sample 283 (slow_cold): offset +5.69 mV, readings duty_zero_pct 50.923, freq_mhz 0.885, span_pp 66.076
-- overkill, offset sigma x4, sample 284 (fast_hot): offset +4.14 mV, readings duty_zero_pct 50.831, freq_mhz 1.266, span_pp 73.922
-- overkill, offset sigma x4, sample 297 (typical): offset +5.57 mV, readings duty_zero_pct 50.953, freq_mhz 1.041, span_pp 68.889
-- overkill, offset sigma x4, sample 302 (fast_hot): offset +4.21 mV, readings duty_zero_pct 50.733, freq_mhz 1.284, span_pp 71.849
-- overkill, offset sigma x4, sample 308 (fast_hot): offset +4.47 mV, readings duty_zero_pct 50.781, freq_mhz 1.326, span_pp 70.790
-- overkill, offset sigma x4, sample 313 (slow_cold): offset -4.20 mV, readings duty_zero_pct 49.259, freq_mhz 0.841, span_pp 66.482
-- overkill, offset sigma x4, sample 321 (typical): offset +5.44 mV, readings duty_zero_pct 50.938, freq_mhz 1.060, span_pp 68.286
-- overkill, offset sigma x4, sample 334 (slow_cold): offset -5.25 mV, readings duty_zero_pct 49.104, freq_mhz 0.846, span_pp 64.822
-- overkill, offset sigma x4, sample 335 (fast_hot): offset -5.13 mV, readings duty_zero_pct 49.065, freq_mhz 1.293, span_pp 72.375
-- overkill, offset sigma x4, sample 342 (typical): offset +5.41 mV, readings duty_zero_pct 50.773, freq_mhz 1.014, span_pp 66.903
-- overkill, offset sigma x4, sample 351 (typical): offset -5.82 mV, readings duty_zero_pct 48.889, freq_mhz 1.025, span_pp 70.253
-- overkill, offset sigma x4, sample 357 (typical): offset -4.94 mV, readings duty_zero_pct 49.144, freq_mhz 1.062, span_pp 67.797
-- overkill, offset sigma x4, sample 360 (typical): offset -4.46 mV, readings duty_zero_pct 49.207, freq_mhz 1.023, span_pp 68.626
-- overkill, offset sigma x4, sample 375 (typical): offset -4.62 mV, readings duty_zero_pct 49.123, freq_mhz 1.038, span_pp 69.196
-- overkill, offset sigma x4, sample 385 (slow_cold): offset -5.02 mV, readings duty_zero_pct 49.202, freq_mhz 0.880, span_pp 65.045
-- overkill, offset sigma x4, sample 387 (typical): offset -4.30 mV, readings duty_zero_pct 49.227, freq_mhz 1.068, span_pp 69.796
-- overkill, offset sigma x4, sample 408 (typical): offset -4.44 mV, readings duty_zero_pct 49.196, freq_mhz 1.029, span_pp 67.401
-- overkill, offset sigma x4, sample 416 (fast_hot): offset +4.32 mV, readings duty_zero_pct 50.768, freq_mhz 1.311, span_pp 70.514
-- overkill, offset sigma x4, sample 423 (typical): offset -3.95 mV, readings duty_zero_pct 49.238, freq_mhz 1.023, span_pp 69.485
-- overkill, offset sigma x4, sample 428 (fast_hot): offset +4.81 mV, readings duty_zero_pct 50.908, freq_mhz 1.261, span_pp 71.657
-- overkill, offset sigma x4, sample 431 (fast_hot): offset +4.44 mV, readings duty_zero_pct 50.829, freq_mhz 1.275, span_pp 70.041
-- overkill, offset sigma x4, sample 434 (fast_hot): offset +5.04 mV, readings duty_zero_pct 50.829, freq_mhz 1.281, span_pp 71.732
-- overkill, offset sigma x4, sample 437 (fast_hot): offset -3.75 mV, readings duty_zero_pct 49.229, freq_mhz 1.276, span_pp 70.658
-- overkill, offset sigma x4, sample 439 (slow_cold): offset -4.84 mV, readings duty_zero_pct 49.136, freq_mhz 0.863, span_pp 64.955
-- overkill, offset sigma x4, sample 449 (fast_hot): offset +3.90 mV, readings duty_zero_pct 50.743, freq_mhz 1.281, span_pp 73.080
-- overkill, offset sigma x4, sample 451 (slow_cold): offset -4.22 mV, readings duty_zero_pct 49.285, freq_mhz 0.874, span_pp 64.645
-- overkill, offset sigma x4, sample 459 (typical): offset -4.78 mV, readings duty_zero_pct 49.127, freq_mhz 1.048, span_pp 68.091
-- overkill, offset sigma x4, sample 469 (slow_cold): offset +4.79 mV, readings duty_zero_pct 50.721, freq_mhz 0.844, span_pp 64.580
-- overkill, offset sigma x4, sample 480 (typical): offset -4.43 mV, readings duty_zero_pct 49.177, freq_mhz 1.050, span_pp 65.701
-- overkill, offset sigma x4, sample 487 (slow_cold): offset -4.90 mV, readings duty_zero_pct 49.183, freq_mhz 0.887, span_pp 63.671
-- overkill, offset sigma x4, sample 496 (slow_cold): offset +4.36 mV, readings duty_zero_pct 50.712, freq_mhz 0.874, span_pp 65.871
+Samples judged wrongly at 256 periods:
+
+- overkill, offset sigma x4, sample 10 (slow_cold): offset -5.39 mV, readings duty_zero_pct 49.045, freq_mhz 0.867, span_pp 64.872
+- overkill, offset sigma x4, sample 11 (fast_hot): offset +4.33 mV, readings duty_zero_pct 50.762, freq_mhz 1.287, span_pp 72.973
+- overkill, offset sigma x4, sample 13 (slow_cold): offset +5.69 mV, readings duty_zero_pct 50.887, freq_mhz 0.865, span_pp 66.188
+- overkill, offset sigma x4, sample 22 (slow_cold): offset +5.12 mV, readings duty_zero_pct 50.806, freq_mhz 0.869, span_pp 65.281
+- overkill, offset sigma x4, sample 27 (typical): offset +4.85 mV, readings duty_zero_pct 50.819, freq_mhz 1.028, span_pp 68.790
+- overkill, offset sigma x4, sample 33 (typical): offset -5.92 mV, readings duty_zero_pct 48.878, freq_mhz 1.047, span_pp 69.251
+- overkill, offset sigma x4, sample 36 (typical): offset +4.61 mV, readings duty_zero_pct 50.774, freq_mhz 1.018, span_pp 67.234
+- overkill, offset sigma x4, sample 51 (typical): offset -4.31 mV, readings duty_zero_pct 49.267, freq_mhz 1.005, span_pp 66.160
+- overkill, offset sigma x4, sample 71 (fast_hot): offset -4.55 mV, readings duty_zero_pct 48.990, freq_mhz 1.249, span_pp 71.388
+- overkill, offset sigma x4, sample 73 (slow_cold): offset -4.43 mV, readings duty_zero_pct 49.156, freq_mhz 0.898, span_pp 66.243
+- overkill, offset sigma x4, sample 81 (typical): offset -4.26 mV, readings duty_zero_pct 49.258, freq_mhz 1.009, span_pp 67.373
+- overkill, offset sigma x4, sample 82 (slow_cold): offset +5.15 mV, readings duty_zero_pct 50.793, freq_mhz 0.866, span_pp 66.470
+- overkill, offset sigma x4, sample 83 (fast_hot): offset +5.30 mV, readings duty_zero_pct 50.940, freq_mhz 1.263, span_pp 72.394
+- overkill, offset sigma x4, sample 86 (fast_hot): offset +5.07 mV, readings duty_zero_pct 50.866, freq_mhz 1.279, span_pp 72.023
+- overkill, offset sigma x4, sample 87 (typical): offset +5.39 mV, readings duty_zero_pct 50.942, freq_mhz 1.040, span_pp 69.381
+- overkill, offset sigma x4, sample 89 (fast_hot): offset -4.84 mV, readings duty_zero_pct 49.073, freq_mhz 1.276, span_pp 72.987
+- overkill, offset sigma x4, sample 96 (typical): offset -3.73 mV, readings duty_zero_pct 49.271, freq_mhz 1.012, span_pp 68.845
+- overkill, offset sigma x4, sample 104 (fast_hot): offset +5.16 mV, readings duty_zero_pct 50.890, freq_mhz 1.279, span_pp 70.344
+- overkill, offset sigma x4, sample 109 (slow_cold): offset -5.18 mV, readings duty_zero_pct 49.074, freq_mhz 0.859, span_pp 65.976
+- overkill, offset sigma x4, sample 125 (fast_hot): offset +5.01 mV, readings duty_zero_pct 50.915, freq_mhz 1.297, span_pp 72.898
+- overkill, offset sigma x4, sample 131 (fast_hot): offset +4.34 mV, readings duty_zero_pct 50.851, freq_mhz 1.251, span_pp 72.710
+- overkill, offset sigma x4, sample 151 (slow_cold): offset +5.03 mV, readings duty_zero_pct 50.814, freq_mhz 0.895, span_pp 64.782
+- overkill, offset sigma x4, sample 155 (fast_hot): offset +5.26 mV, readings duty_zero_pct 50.948, freq_mhz 1.223, span_pp 70.670
+- overkill, offset sigma x4, sample 161 (fast_hot): offset -4.78 mV, readings duty_zero_pct 49.173, freq_mhz 1.278, span_pp 73.021
+- overkill, offset sigma x4, sample 164 (fast_hot): offset +4.23 mV, readings duty_zero_pct 50.763, freq_mhz 1.276, span_pp 74.070
+- overkill, offset sigma x4, sample 178 (slow_cold): offset -4.05 mV, readings duty_zero_pct 49.268, freq_mhz 0.862, span_pp 64.475
+- overkill, offset sigma x4, sample 182 (fast_hot): offset +4.65 mV, readings duty_zero_pct 50.798, freq_mhz 1.282, span_pp 72.503
+- overkill, offset sigma x4, sample 184 (slow_cold): offset -4.47 mV, readings duty_zero_pct 49.272, freq_mhz 0.873, span_pp 65.247
+- overkill, offset sigma x4, sample 187 (slow_cold): offset +4.67 mV, readings duty_zero_pct 50.750, freq_mhz 0.890, span_pp 66.643
+- overkill, offset sigma x4, sample 192 (typical): offset +4.88 mV, readings duty_zero_pct 50.749, freq_mhz 1.006, span_pp 68.604
+- overkill, offset sigma x4, sample 198 (typical): offset +5.84 mV, readings duty_zero_pct 50.993, freq_mhz 1.001, span_pp 70.767
+- overkill, offset sigma x4, sample 213 (typical): offset -4.40 mV, readings duty_zero_pct 49.257, freq_mhz 1.037, span_pp 67.789
+- overkill, offset sigma x4, sample 218 (fast_hot): offset -3.63 mV, readings duty_zero_pct 49.137, freq_mhz 1.316, span_pp 72.500
+- overkill, offset sigma x4, sample 231 (typical): offset +5.08 mV, readings duty_zero_pct 50.797, freq_mhz 1.049, span_pp 67.770
+- overkill, offset sigma x4, sample 232 (slow_cold): offset -4.30 mV, readings duty_zero_pct 49.273, freq_mhz 0.854, span_pp 66.758
+- overkill, offset sigma x4, sample 248 (fast_hot): offset -5.73 mV, readings duty_zero_pct 48.996, freq_mhz 1.265, span_pp 72.820
+- overkill, offset sigma x4, sample 255 (typical): offset -4.39 mV, readings duty_zero_pct 49.131, freq_mhz 0.996, span_pp 68.390
+- overkill, offset sigma x4, sample 256 (slow_cold): offset -5.25 mV, readings duty_zero_pct 49.091, freq_mhz 0.856, span_pp 66.199
+- overkill, offset sigma x4, sample 268 (slow_cold): offset +5.35 mV, readings duty_zero_pct 50.835, freq_mhz 0.872, span_pp 64.710
+- overkill, offset sigma x4, sample 278 (fast_hot): offset +5.67 mV, readings duty_zero_pct 50.947, freq_mhz 1.272, span_pp 71.267
+- overkill, offset sigma x4, sample 284 (fast_hot): offset -5.40 mV, readings duty_zero_pct 49.015, freq_mhz 1.266, span_pp 72.966
+- overkill, offset sigma x4, sample 285 (typical): offset -5.70 mV, readings duty_zero_pct 48.995, freq_mhz 1.036, span_pp 67.746
+- overkill, offset sigma x4, sample 289 (slow_cold): offset -4.24 mV, readings duty_zero_pct 49.257, freq_mhz 0.866, span_pp 66.318
+- overkill, offset sigma x4, sample 290 (fast_hot): offset +5.32 mV, readings duty_zero_pct 50.862, freq_mhz 1.295, span_pp 72.941
+- overkill, offset sigma x4, sample 292 (slow_cold): offset +4.39 mV, readings duty_zero_pct 50.722, freq_mhz 0.886, span_pp 66.462
+- overkill, offset sigma x4, sample 298 (slow_cold): offset -5.77 mV, readings duty_zero_pct 48.986, freq_mhz 0.865, span_pp 64.876
+- overkill, offset sigma x4, sample 303 (typical): offset +5.34 mV, readings duty_zero_pct 50.945, freq_mhz 1.006, span_pp 68.043
+- overkill, offset sigma x4, sample 312 (typical): offset -4.46 mV, readings duty_zero_pct 49.232, freq_mhz 1.053, span_pp 68.119
+- overkill, offset sigma x4, sample 314 (fast_hot): offset +5.34 mV, readings duty_zero_pct 50.905, freq_mhz 1.301, span_pp 70.249
+- overkill, offset sigma x4, sample 315 (typical): offset -4.76 mV, readings duty_zero_pct 49.192, freq_mhz 1.042, span_pp 67.601
+- overkill, offset sigma x4, sample 320 (fast_hot): offset -5.35 mV, readings duty_zero_pct 49.010, freq_mhz 1.257, span_pp 72.223
+- overkill, offset sigma x4, sample 329 (fast_hot): offset -4.52 mV, readings duty_zero_pct 49.172, freq_mhz 1.250, span_pp 72.292
+- overkill, offset sigma x4, sample 357 (typical): offset +5.51 mV, readings duty_zero_pct 50.962, freq_mhz 1.076, span_pp 68.782
+- overkill, offset sigma x4, sample 359 (fast_hot): offset +3.75 mV, readings duty_zero_pct 50.724, freq_mhz 1.241, span_pp 72.674
+- overkill, offset sigma x4, sample 364 (slow_cold): offset +5.02 mV, readings duty_zero_pct 50.859, freq_mhz 0.856, span_pp 65.453
+- overkill, offset sigma x4, sample 371 (fast_hot): offset +5.61 mV, readings duty_zero_pct 51.002, freq_mhz 1.297, span_pp 74.104
+- overkill, offset sigma x4, sample 373 (slow_cold): offset +5.07 mV, readings duty_zero_pct 50.749, freq_mhz 0.861, span_pp 65.240
+- overkill, offset sigma x4, sample 374 (fast_hot): offset +5.63 mV, readings duty_zero_pct 51.026, freq_mhz 1.313, span_pp 70.904
+- overkill, offset sigma x4, sample 392 (fast_hot): offset +4.94 mV, readings duty_zero_pct 50.739, freq_mhz 1.295, span_pp 72.086
+- overkill, offset sigma x4, sample 393 (typical): offset +5.58 mV, readings duty_zero_pct 50.857, freq_mhz 1.071, span_pp 68.160
+- overkill, offset sigma x4, sample 394 (slow_cold): offset -5.88 mV, readings duty_zero_pct 49.030, freq_mhz 0.846, span_pp 65.316
+- overkill, offset sigma x4, sample 397 (slow_cold): offset -5.91 mV, readings duty_zero_pct 48.979, freq_mhz 0.834, span_pp 66.388
+- overkill, offset sigma x4, sample 399 (typical): offset -4.00 mV, readings duty_zero_pct 49.276, freq_mhz 1.045, span_pp 68.899
+- overkill, offset sigma x4, sample 400 (slow_cold): offset -5.48 mV, readings duty_zero_pct 49.090, freq_mhz 0.872, span_pp 67.070
+- overkill, offset sigma x4, sample 420 (typical): offset +4.86 mV, readings duty_zero_pct 50.722, freq_mhz 1.047, span_pp 68.193
+- overkill, offset sigma x4, sample 426 (typical): offset +4.90 mV, readings duty_zero_pct 50.764, freq_mhz 1.043, span_pp 68.212
+- overkill, offset sigma x4, sample 428 (fast_hot): offset -4.07 mV, readings duty_zero_pct 49.172, freq_mhz 1.239, span_pp 73.234
+- overkill, offset sigma x4, sample 429 (typical): offset -4.86 mV, readings duty_zero_pct 49.136, freq_mhz 1.037, span_pp 66.987
+- overkill, offset sigma x4, sample 431 (fast_hot): offset -3.89 mV, readings duty_zero_pct 49.281, freq_mhz 1.316, span_pp 72.166
+- overkill, offset sigma x4, sample 435 (typical): offset -4.34 mV, readings duty_zero_pct 49.238, freq_mhz 1.040, span_pp 69.485
+- overkill, offset sigma x4, sample 440 (fast_hot): offset +5.57 mV, readings duty_zero_pct 51.029, freq_mhz 1.236, span_pp 70.520
+- overkill, offset sigma x4, sample 448 (slow_cold): offset +4.54 mV, readings duty_zero_pct 50.761, freq_mhz 0.875, span_pp 66.044
+- overkill, offset sigma x4, sample 449 (fast_hot): offset +4.95 mV, readings duty_zero_pct 50.887, freq_mhz 1.298, span_pp 71.698
+- overkill, offset sigma x4, sample 466 (slow_cold): offset -4.23 mV, readings duty_zero_pct 49.208, freq_mhz 0.853, span_pp 65.188
+- overkill, offset sigma x4, sample 472 (slow_cold): offset +4.82 mV, readings duty_zero_pct 50.720, freq_mhz 0.887, span_pp 66.349
+- overkill, offset sigma x4, sample 483 (typical): offset +4.23 mV, readings duty_zero_pct 50.721, freq_mhz 1.078, span_pp 69.869
+- overkill, offset sigma x4, sample 485 (fast_hot): offset -4.42 mV, readings duty_zero_pct 49.124, freq_mhz 1.248, span_pp 70.918
+- overkill, offset sigma x4, sample 487 (slow_cold): offset -4.90 mV, readings duty_zero_pct 49.168, freq_mhz 0.883, span_pp 65.329
+- overkill, offset sigma x4, sample 489 (typical): offset +5.59 mV, readings duty_zero_pct 50.930, freq_mhz 1.030, span_pp 68.014
+
+Samples judged wrongly at 1024 periods:
+
+- overkill, offset sigma x4, sample 10 (slow_cold): offset -5.39 mV, readings duty_zero_pct 49.082, freq_mhz 0.870, span_pp 64.872
+- overkill, offset sigma x4, sample 11 (fast_hot): offset +4.33 mV, readings duty_zero_pct 50.771, freq_mhz 1.292, span_pp 72.973
+- overkill, offset sigma x4, sample 13 (slow_cold): offset +5.69 mV, readings duty_zero_pct 50.909, freq_mhz 0.868, span_pp 66.188
+- overkill, offset sigma x4, sample 22 (slow_cold): offset +5.12 mV, readings duty_zero_pct 50.813, freq_mhz 0.872, span_pp 65.281
+- overkill, offset sigma x4, sample 27 (typical): offset +4.85 mV, readings duty_zero_pct 50.792, freq_mhz 1.031, span_pp 68.790
+- overkill, offset sigma x4, sample 33 (typical): offset -5.92 mV, readings duty_zero_pct 48.965, freq_mhz 1.052, span_pp 69.251
+- overkill, offset sigma x4, sample 36 (typical): offset +4.61 mV, readings duty_zero_pct 50.776, freq_mhz 1.021, span_pp 67.234
+- overkill, offset sigma x4, sample 71 (fast_hot): offset -4.55 mV, readings duty_zero_pct 49.140, freq_mhz 1.253, span_pp 71.388
+- overkill, offset sigma x4, sample 82 (slow_cold): offset +5.15 mV, readings duty_zero_pct 50.828, freq_mhz 0.870, span_pp 66.470
+- overkill, offset sigma x4, sample 83 (fast_hot): offset +5.30 mV, readings duty_zero_pct 50.943, freq_mhz 1.268, span_pp 72.394
+- overkill, offset sigma x4, sample 86 (fast_hot): offset +5.07 mV, readings duty_zero_pct 50.899, freq_mhz 1.283, span_pp 72.023
+- overkill, offset sigma x4, sample 87 (typical): offset +5.39 mV, readings duty_zero_pct 50.909, freq_mhz 1.044, span_pp 69.381
+- overkill, offset sigma x4, sample 89 (fast_hot): offset -4.84 mV, readings duty_zero_pct 49.064, freq_mhz 1.280, span_pp 72.987
+- overkill, offset sigma x4, sample 104 (fast_hot): offset +5.16 mV, readings duty_zero_pct 50.897, freq_mhz 1.284, span_pp 70.344
+- overkill, offset sigma x4, sample 109 (slow_cold): offset -5.18 mV, readings duty_zero_pct 49.121, freq_mhz 0.862, span_pp 65.976
+- overkill, offset sigma x4, sample 125 (fast_hot): offset +5.01 mV, readings duty_zero_pct 50.864, freq_mhz 1.301, span_pp 72.898
+- overkill, offset sigma x4, sample 131 (fast_hot): offset +4.34 mV, readings duty_zero_pct 50.794, freq_mhz 1.257, span_pp 72.710
+- overkill, offset sigma x4, sample 151 (slow_cold): offset +5.03 mV, readings duty_zero_pct 50.820, freq_mhz 0.897, span_pp 64.782
+- overkill, offset sigma x4, sample 155 (fast_hot): offset +5.26 mV, readings duty_zero_pct 50.899, freq_mhz 1.226, span_pp 70.670
+- overkill, offset sigma x4, sample 161 (fast_hot): offset -4.78 mV, readings duty_zero_pct 49.084, freq_mhz 1.283, span_pp 73.021
+- overkill, offset sigma x4, sample 164 (fast_hot): offset +4.23 mV, readings duty_zero_pct 50.793, freq_mhz 1.281, span_pp 74.070
+- overkill, offset sigma x4, sample 182 (fast_hot): offset +4.65 mV, readings duty_zero_pct 50.806, freq_mhz 1.286, span_pp 72.503
+- overkill, offset sigma x4, sample 192 (typical): offset +4.88 mV, readings duty_zero_pct 50.822, freq_mhz 1.009, span_pp 68.604
+- overkill, offset sigma x4, sample 198 (typical): offset +5.84 mV, readings duty_zero_pct 51.019, freq_mhz 1.005, span_pp 70.767
+- overkill, offset sigma x4, sample 231 (typical): offset +5.08 mV, readings duty_zero_pct 50.832, freq_mhz 1.052, span_pp 67.770
+- overkill, offset sigma x4, sample 248 (fast_hot): offset -5.73 mV, readings duty_zero_pct 48.911, freq_mhz 1.269, span_pp 72.820
+- overkill, offset sigma x4, sample 256 (slow_cold): offset -5.25 mV, readings duty_zero_pct 49.158, freq_mhz 0.859, span_pp 66.199
+- overkill, offset sigma x4, sample 268 (slow_cold): offset +5.35 mV, readings duty_zero_pct 50.869, freq_mhz 0.875, span_pp 64.710
+- overkill, offset sigma x4, sample 278 (fast_hot): offset +5.67 mV, readings duty_zero_pct 51.041, freq_mhz 1.277, span_pp 71.267
+- overkill, offset sigma x4, sample 284 (fast_hot): offset -5.40 mV, readings duty_zero_pct 49.042, freq_mhz 1.271, span_pp 72.966
+- overkill, offset sigma x4, sample 285 (typical): offset -5.70 mV, readings duty_zero_pct 48.985, freq_mhz 1.040, span_pp 67.746
+- overkill, offset sigma x4, sample 290 (fast_hot): offset +5.32 mV, readings duty_zero_pct 50.956, freq_mhz 1.300, span_pp 72.941
+- overkill, offset sigma x4, sample 298 (slow_cold): offset -5.77 mV, readings duty_zero_pct 49.006, freq_mhz 0.869, span_pp 64.876
+- overkill, offset sigma x4, sample 303 (typical): offset +5.34 mV, readings duty_zero_pct 50.902, freq_mhz 1.008, span_pp 68.043
+- overkill, offset sigma x4, sample 312 (typical): offset -4.46 mV, readings duty_zero_pct 49.189, freq_mhz 1.057, span_pp 68.119
+- overkill, offset sigma x4, sample 314 (fast_hot): offset +5.34 mV, readings duty_zero_pct 50.896, freq_mhz 1.305, span_pp 70.249
+- overkill, offset sigma x4, sample 315 (typical): offset -4.76 mV, readings duty_zero_pct 49.137, freq_mhz 1.045, span_pp 67.601
+- overkill, offset sigma x4, sample 320 (fast_hot): offset -5.35 mV, readings duty_zero_pct 48.984, freq_mhz 1.262, span_pp 72.223
+- overkill, offset sigma x4, sample 329 (fast_hot): offset -4.52 mV, readings duty_zero_pct 49.145, freq_mhz 1.255, span_pp 72.292
+- overkill, offset sigma x4, sample 357 (typical): offset +5.51 mV, readings duty_zero_pct 50.895, freq_mhz 1.080, span_pp 68.782
+- overkill, offset sigma x4, sample 364 (slow_cold): offset +5.02 mV, readings duty_zero_pct 50.802, freq_mhz 0.859, span_pp 65.453
+- overkill, offset sigma x4, sample 371 (fast_hot): offset +5.61 mV, readings duty_zero_pct 51.022, freq_mhz 1.302, span_pp 74.104
+- overkill, offset sigma x4, sample 373 (slow_cold): offset +5.07 mV, readings duty_zero_pct 50.797, freq_mhz 0.864, span_pp 65.240
+- overkill, offset sigma x4, sample 374 (fast_hot): offset +5.63 mV, readings duty_zero_pct 50.972, freq_mhz 1.319, span_pp 70.904
+- overkill, offset sigma x4, sample 392 (fast_hot): offset +4.94 mV, readings duty_zero_pct 50.852, freq_mhz 1.299, span_pp 72.086
+- overkill, offset sigma x4, sample 393 (typical): offset +5.58 mV, readings duty_zero_pct 50.882, freq_mhz 1.075, span_pp 68.160
+- overkill, offset sigma x4, sample 394 (slow_cold): offset -5.88 mV, readings duty_zero_pct 49.007, freq_mhz 0.849, span_pp 65.316
+- overkill, offset sigma x4, sample 397 (slow_cold): offset -5.91 mV, readings duty_zero_pct 48.972, freq_mhz 0.837, span_pp 66.388
+- overkill, offset sigma x4, sample 400 (slow_cold): offset -5.48 mV, readings duty_zero_pct 49.098, freq_mhz 0.876, span_pp 67.070
+- overkill, offset sigma x4, sample 420 (typical): offset +4.86 mV, readings duty_zero_pct 50.799, freq_mhz 1.051, span_pp 68.193
+- overkill, offset sigma x4, sample 426 (typical): offset +4.90 mV, readings duty_zero_pct 50.801, freq_mhz 1.047, span_pp 68.212
+- overkill, offset sigma x4, sample 428 (fast_hot): offset -4.07 mV, readings duty_zero_pct 49.205, freq_mhz 1.244, span_pp 73.234
+- overkill, offset sigma x4, sample 429 (typical): offset -4.86 mV, readings duty_zero_pct 49.165, freq_mhz 1.040, span_pp 66.987
+- overkill, offset sigma x4, sample 435 (typical): offset -4.34 mV, readings duty_zero_pct 49.198, freq_mhz 1.043, span_pp 69.485
+- overkill, offset sigma x4, sample 440 (fast_hot): offset +5.57 mV, readings duty_zero_pct 50.919, freq_mhz 1.239, span_pp 70.520
+- overkill, offset sigma x4, sample 449 (fast_hot): offset +4.95 mV, readings duty_zero_pct 50.855, freq_mhz 1.304, span_pp 71.698
+- overkill, offset sigma x4, sample 465 (typical): offset +4.58 mV, readings duty_zero_pct 50.773, freq_mhz 1.040, span_pp 68.428
+- overkill, offset sigma x4, sample 471 (typical): offset +4.50 mV, readings duty_zero_pct 50.770, freq_mhz 1.043, span_pp 69.155
+- overkill, offset sigma x4, sample 472 (slow_cold): offset +4.82 mV, readings duty_zero_pct 50.784, freq_mhz 0.890, span_pp 66.349
+- overkill, offset sigma x4, sample 485 (fast_hot): offset -4.42 mV, readings duty_zero_pct 49.166, freq_mhz 1.253, span_pp 70.918
+- overkill, offset sigma x4, sample 487 (slow_cold): offset -4.90 mV, readings duty_zero_pct 49.170, freq_mhz 0.885, span_pp 65.329
+- overkill, offset sigma x4, sample 489 (typical): offset +5.59 mV, readings duty_zero_pct 50.946, freq_mhz 1.034, span_pp 68.014
 
 Transistor samples
 ------------------
 
 The duty at zero input of the offset row's 40 samples (extracted core, typical, exact
-edges over whole pairs) against the limit gives 0 escapes and
-0 overkills.
+edges over whole pairs) is judged against the limit of each window.
+
+- 256 periods: 0 escapes and 0 overkills
+- 1024 periods: 0 escapes and 0 overkills

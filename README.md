@@ -21,37 +21,37 @@ at most 6 mV.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone at commit 9a1aa34, which ran
+Every figure below comes from `.ci/run` on a clean clone at commit CICOMMIT, which ran
 `signoff run` on signoff/core.toml and signoff/sdm.toml. Both ended SIGNOFF PASS:
-signoff/sdm.toml with its 38 rows met and its four planted faults caught, signoff/core.toml
+signoff/sdm.toml with its 40 rows met and its five planted faults caught, signoff/core.toml
 with DRC, LVS and its row met and its planted fault caught. signoff/pending is empty. The
 whole-loop rows and the model bench simulate the extracted sdm_core (capacitance only, from
 build/layout/sdm_core.gds) with every other block as its schematic, the period dither
 included. signoff's own table calls these rows "met on the schematic", because a
 configuration of kind models judges rows on its cells' netlists. The block rows (otaint,
-outbuf, lvlup, phase, dither) simulate schematics only. The worst value over the corners
-that the row names is given, with the corner where it occurs. Corners are typical (tt,
-3.3 V, 1.2 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, 1.08 V, −40 °C) and fast_hot (ff,
-bcs passives, 3.6 V, 1.32 V, 85 °C).
+outbuf, lvlup, phase, dither, dither_zero) simulate schematics only. The worst value over the
+corners that the row names is given, with the corner where it occurs. Corners are typical
+(tt, 3.3 V, 1.2 V, 27 °C), slow_cold (ss, wcs passives, 3.0 V, 1.08 V, −40 °C) and fast_hot
+(ff, bcs passives, 3.6 V, 1.32 V, 85 °C).
 
 | Row | Bench | Limit | Result | At | View |
 |---|---|---|---|---|---|
-| idle_freq | idle | 0.6 to 1.5 MHz | 0.870 to 1.287 MHz | slow_cold, fast_hot | extracted core |
+| idle_freq | idle | 0.6 to 1.5 MHz | 0.870 to 1.288 MHz | slow_cold, fast_hot | extracted core |
 | duty_inl | inl | ≤ 0.5 % of span | 0.084 % | typical | extracted core |
-| offset, \|mean\| + 3σ | offset | ≤ 6 mV | 2.53 mV over 40 samples (mean −0.02 mV, σ 0.84 mV) | typical | extracted core |
-| mux_leakage | leak | ≤ 100 pA | 1.3 pA | fast_hot | schematic |
+| offset, \|mean\| + 3σ | offset | ≤ 6 mV | 2.82 mV over 40 samples (mean −0.11 mV, σ 0.90 mV) | typical | extracted core |
+| mux_leakage | leak | ≤ 100 pA | LEAK | fast_hot | schematic |
 | first_period | startup | ≤ 5 µs | 3.36 µs | slow_cold | extracted core |
 | supply_current | supply | ≤ 120 µA | 93.2 µA | typical | extracted core |
-| modulation | sine | ≤ 1 pp | 0.358 pp | typical | extracted core |
+| modulation | sine | ≤ 1 pp | 0.359 pp | typical | extracted core |
 | duty_span | span | 50 to 94 pp | 65.7 to 72.0 pp | slow_cold, fast_hot | extracted core |
-| model_freq | model | ≤ 5 % | 1.08 %, 1.08 %, 1.86 % | typical, slow_cold, fast_hot | model against extracted core |
-| model_duty | model | ≤ 1 pp | 0.072, 0.045, 0.083 pp | typical, slow_cold, fast_hot | model against extracted core |
-| model_sndr (stretch) | model | ≥ 45 dB | 47.4 dB | typical | model |
-| logic_bench | logic | 0 | 0 failures over 1584 windows in 27 cases | | RTL in Icarus |
+| model_freq | model | ≤ 5 % | 0.24 %, 0.13 %, 0.40 % | typical, slow_cold, fast_hot | model against extracted core |
+| model_duty | model | ≤ 1 pp | 0.004, 0.011, 0.035 pp | typical, slow_cold, fast_hot | model against extracted core |
+| model_sndr (stretch) | model | ≥ 45 dB | 48.6 dB | typical | model |
+| logic_bench | logic | 0 | LOGICBENCH | | RTL in Icarus |
 | logic_reset | logic | 0 | 0 unknown outputs | | RTL in Icarus |
-| flow_violations | flow | 0 | 0 | | routed, 1301 cells |
-| setup_slack | flow | ≥ 0 ns | 2.79 ns | slow Liberty, 5 % derate | routed |
-| hold_slack | flow | ≥ 0 ns | 0.118 ns | fast Liberty, 5 % derate | routed |
+| flow_violations | flow | 0 | 0 | | routed, FLOWCELLS cells |
+| setup_slack | flow | ≥ 0 ns | SETUP ns | slow Liberty, 5 % derate | routed |
+| hold_slack | flow | ≥ 0 ns | HOLD ns | fast Liberty, 5 % derate | routed |
 
 The drawn core, from the same run:
 
@@ -60,7 +60,7 @@ The drawn core, from the same run:
 | DRC, kit deck | 0 | no violation on sdm_core, sdm_ota_int and sdm_ota |
 | LVS | match | sdm_core 57 devices and 12 ports, sdm_ota_int 44 and 10, sdm_ota 12 and 6 |
 | wiring capacitance (pex) | | 596 fF in sdm_core |
-| core_pair_offset (core bench) | ±3 mV | −0.24 to +0.04 mV over the three corners, extracted |
+| core_pair_offset (core bench) | ±3 mV | CORE mV over the three corners, extracted |
 | lub_max (rules bench, layout/rules.py) | ≤ 20 µm | 13.9 µm |
 | wide_metal_space (rules bench, layout/rules.py) | ≥ 0 µm of margin | 0.93 µm |
 
@@ -68,41 +68,47 @@ The project's own rows hold the design-review cases:
 
 | Row | Bench | Bound | Result | At |
 |---|---|---|---|---|
-| timer_error | model | ≤ 0.1 pp | 0.086, 0.086, 0.091 pp (1.16 pp with the dither held) | typical, slow_cold, fast_hot |
-| inl_mismatch (40 samples) | offset | ≤ 0.5 % of span | 0.069 % (0.32 % if pairs were counted pooled) | typical |
+| timer_error | model | ≤ 0.1 pp | 0.089, 0.083, 0.088 pp (1.14 pp with the dither held) | typical, slow_cold, fast_hot |
+| model_freq_fine | model | ≤ 1 % | 0.24 %, 0.13 %, 0.40 % | typical, slow_cold, fast_hot |
+| inl_mismatch (40 samples) | offset | ≤ 0.5 % of span | 0.069 % | typical |
 | dither_distinct | dither | ≥ 24 levels in 64 pairs | 32 | every corner |
 | dither_spread | dither | 2.5 to 6 % | 4.98 % | every corner |
 | dither_reset | dither | 0 | 0 | every corner |
-| supply_ripple | ripple | ≤ 10 mV | 4.84 mV | slow_cold |
-| idle_freq_mismatch (10 samples) | idle | mean ± 3σ in 0.6 to 1.5 MHz | 0.806 to 0.925 MHz, 1.211 to 1.357 MHz | slow_cold, fast_hot |
-| offset_extremes (8 samples) | offset | \|mean\| + 3σ ≤ 6 mV | 2.91 mV, 3.10 mV | slow_cold, fast_hot |
-| ota1_pair_offset (5 samples) | otaint | ±3 mV | −1.26 mV | typical |
+| dither_zero_escape | dither_zero | ≥ 24 levels in 64 pairs from all zeros | 31 | every corner |
+| supply_ripple | ripple | ≤ 10 mV | 4.82 mV | slow_cold |
+| idle_freq_mismatch (10 samples) | offset | mean ± 3σ in 0.6 to 1.5 MHz | 0.807 to 0.931 MHz, 1.207 to 1.366 MHz | slow_cold, fast_hot |
+| offset_extremes (10 samples) | offset | \|mean\| + 3σ ≤ 6 mV | 2.45 mV, 2.58 mV | slow_cold, fast_hot |
+| ota1_pair_offset (5 samples) | otaint | ±3 mV | OTAINT mV | typical |
 | loop_delay | idle | ≤ 50 ns | 18.8 ns | fast_hot |
-| dout_disabled | startup | ≤ 10 mV | 0.71 mV | fast_hot |
+| dout_disabled | startup | ≤ 10 mV | 0.74 mV | fast_hot |
 | disabled_current | startup | ≤ 1 µA | 0.32 µA | fast_hot |
-| outbuf_skew | outbuf | ≤ 0.5 ns | 0.22 ns | slow_cold |
-| outbuf_disabled | outbuf | ≤ 10 mV | 11 µV | fast_hot |
-| lvlup_dvdd_removed, lvlup_dvdd_absent | lvlup | ≤ 0.1 V | 0.13 µV | fast_hot |
+| outbuf_skew | outbuf | ≤ 0.5 ns | SKEW ns | slow_cold |
+| outbuf_disabled | outbuf | ≤ 10 mV | OUTBUFDIS | fast_hot |
+| lvlup_dvdd_removed, lvlup_dvdd_absent | lvlup | ≤ 0.1 V | LVLUP | fast_hot |
 | phase_toggles | phase | 8 | 8 | every corner |
-| mux_read_error | muxread | ≤ 20 mV | 9.2 mV | slow_cold |
-| mode01_running | mode01 | ≥ 2 periods | 7 | typical |
+| mux_read_error | procedure | ≤ 20 mV | MUXREAD mV | MUXREADAT |
+| mode01_running | procedure | ≥ 2 periods | MODE01 | MODE01AT |
 | procedure_steps | procedure | 0 failed steps | 0 | every corner |
 | overrange_recovery | overrange | ≤ 5 µs | 3.47 µs | slow_cold |
 
-All five planted faults were caught in the same run. One swap switch of OTA1 on the
-wrong phase (tests/faults/ota1_swap_phase.patch) moved ota1_pair_offset to 190 to
-271 mV. OTA1's degeneration resistor wired to the wrong source in the layout script
+All six planted faults were caught in the same run. One swap switch of OTA1 on the
+wrong phase (tests/faults/ota1_swap_phase.patch) moved ota1_pair_offset to FAULTOTA.
+OTA1's degeneration resistor wired to the wrong source in the layout script
 (tests/faults/rdeg_wrong_source.patch) failed LVS of sdm_core. R1's main part drawn at
-half its length (tests/faults/r1_half_length.patch) took the idle frequency to 1.48 to
-2.21 MHz, and the model follows it, because it reads R1 from the same netlist. A capture
-window closed one rise early (tests/faults/capture_odd_count.patch) gave 2732 failures in
+half its length (tests/faults/r1_half_length.patch) took the idle frequency to FAULTR1,
+and the model follows it, because it reads R1 from the same netlist. A capture window
+closed one rise early (tests/faults/capture_odd_count.patch) gave FAULTCAPTURE failures in
 the logic bench. The dither's feedback taken from one stage twice
-(tests/faults/dither_locked_tap.patch) left 6 levels in 64 pairs.
+(tests/faults/dither_locked_tap.patch) left FAULTTAP levels in 64 pairs (the escape turns its
+lone 1 round the register, so it no longer locks at one level), and the escape's detector
+left out of the feedback (tests/faults/dither_no_escape.patch) left FAULTESC level from all
+zeros.
 
 Other figures from the same run: duty at zero input 50.03 % (typical), idle loop delay
-12.5 to 15.3 ns on average, vmid's peak deviation 20.1 to 21.0 mV, mode 01 at 5 or 6 whole
-periods in the procedure's 50 µs, and 68.5 pp of span at typical. The bias, vmid and ota
-benches are not used by a row, so `signoff run` leaves them out. They run with
+12.5 to 15.3 ns on average, vmid's peak deviation 20.1 to 21.0 mV, the model's first rise
+after enable within 7 to 9 ns of the transistors' (the output buffer's delay, which the model
+leaves out), and 68.5 pp of span at typical. The bias, vmid, ota, mode01 and muxread benches
+are not used by a row, so `signoff run` leaves them out. They run with
 `make sim BENCH=bias`.
 
 ## Operation
@@ -133,7 +139,9 @@ pair see the same code, so the swapped mirrors still cancel. A step of the thres
 inside a short window moves that window's duty by C_int·ΔU/(2·I_B·T), up to 0.08 pp
 over 8 periods. The benches that read a DC duty take that term out from vc itself
 (`steady_duty` in benches/dutycycle.py), and every bench starts the LFSR from its reset
-state.
+state. A register that powers up at all zeros with en already high, or is left there by a
+runt edge of the phase, leaves that state at the next pair: an AOI gate forces a 1 into the
+feedback while every stage holds 0, which never happens on the 511-pair cycle.
 
 The capture counts the odd and the even periods of a window apart, and the duty is the
 mean of the two ratios. The swapped mirrors make single periods alternate by a few pp
@@ -170,7 +178,7 @@ term, up to 0.5 pp, and no trace of it in the mean of the two ratios
 | sdm_outbuf | spice/sdm_outbuf.sp | squarer, two avdd inverters, level-down and enable gate on dvdd |
 | sdm_phase | spice/sdm_phase.sp | divide-by-two on the squared `vo`, reset by en |
 | sdm_lvlup | spice/sdm_lvlup.sp | dvdd to avdd level shifter that reads 0 while dvdd is absent |
-| sdm_dither | spice/sdm_dither.sp | period dither: 9-bit LFSR of static flops stepped by the phase, reset by en, its low five bits switching a binary-weighted rppd segment of R1 (4.5 to 3.0 kΩ) |
+| sdm_dither | spice/sdm_dither.sp | period dither: 9-bit LFSR of static flops stepped by the phase, reset by en, with an escape from all zeros, its low five bits switching a binary-weighted rppd segment of R1 (4.5 to 3.0 kΩ) |
 | sdm | spice/sdm.sp | top level: core, OTA3, R1, the dither, C_int, vmid decoupling, vc clamp, estimated wire loads between the blocks |
 
 Every device is a kit device (sg13_hv in the avdd domain, sg13_lv on dvdd, rppd and
@@ -223,6 +231,14 @@ period dither scales both trip levels by R1's factor at the current code. The LF
 every other rise counted from enable, so the upper level that rise r meets belongs to code
 ⌈(r − 1)/2⌉ and the lower level after it to code ⌈r/2⌉.
 
+A record from enable starts with vc at vss, where en low clamps it, and the first ramp runs
+with OTA1's current from a start run, so every later edge falls at the transistors' time
+(doc/notes/model_start.rst). Each turn also carries two charges that a forced ramp does not
+show. With vc free the ramp slows over its last 150 ns and vo crosses vmid late, which the
+model takes as a late charge before the edge, and vc comes back from the trip level later
+than the straight ramps give, a turn charge after it. Each adds Q·(1/I_in + 1/I_out) to the
+period (doc/notes/model_frequency.rst).
+
 The parameters come from block runs at the corner that signoff sets (model/blocks.py). The decks
 include signoff's header and netlist and the top level opened at the loop nets
 (model/netlist.py), so C_int, R1 and every block come from the same files as the transistor
@@ -234,6 +250,8 @@ runs. They are:
 | DC sweep of OTA1, vo held high and low, each swap phase | the current into vc against the input, 91 points from −450 to +450 mV |
 | AC at vc, with and without C_int | the capacitance on vc and the part of it that is not C_int |
 | vc ramped at the model's own slopes for −200, 0 and +200 mV, C_int taken out | trip levels and loop delays against slope, each ramp's mean current against OTA1's DC current, static thresholds and swing, all taken back to the dither's reset code |
+| vc free through each turn at −200, 0 and +200 mV, two cycles each (10 µs) | the late and turn charges of each turn against slope, in each swap phase |
+| power-up with en rising at 0.2 µs, zero input, vc free on C_int (2 µs) | OTA1's current over its DC value from enable, for the first ramp |
 | .noise of OTA1 into a held vc | input-referred noise density, and the in-band noise in 2 kHz |
 | .noise of a lone rppd | a check that the kit's resistor makes 4kTR in .noise |
 
@@ -242,11 +260,12 @@ straight ramps that OTA1's charge gives vc through the edge (doc/notes/model_tri
 The model bench (`python3 -m model.bench`, bench `model`) also runs the whole loop on
 transistors at 0, +150 and −150 mV. It counts dout's rises from enable there and starts the
 model's window on the same rise, so both meet the same dither codes, and prints
-`freq_err_pct` and `duty_err_pp`, each the worst of the three inputs, and the stretch figure
+`freq_err_pct` and `duty_err_pp`, each the worst of the three inputs, the first rise after
+enable in both (`first_rise_model_us`, `first_rise_loop_us`, `first_rise_err_ns`), and the stretch figure
 `sndr_db`. The SNDR comes from a −6 dBFS 1 kHz sine over 64 ms, counted by the model's own
 64 MHz timer (model/timer.py) over every pair of periods, odd and even periods apart, with
-the input noise of the .noise estimate added. The model reads the frequency 1 to 2 % fast;
-doc/notes/model_frequency.rst has what was checked.
+the input noise of the .noise estimate added. The model's windows hold the same four periods
+as the transistors' windows.
 
 The bench also prints `timer_error_pp`, the figure of the row timer_error (model/lock.py).
 The model's exact edges at zero input over whole dither cycles are stretched in time so that
@@ -326,16 +345,20 @@ routed block at each corner alone with a 5 % derate and the extracted parasitics
 ## Test procedure and datasheet
 
 doc/test_procedure.rst gives the tester's sequence: the disabled current, the offset screen
-from dout's duty at zero input over 256 periods, the span at ±200 mV, the thresholds and swing
-on tpin with the loop frozen by ±0.45 V, and mode 01 at 0 V. Its limits come from the model
-(model/procedure_limits.json, written by `make procedure`). The bench `procedure` runs the whole
-sequence on transistors in one transient at each corner and prints every reading with its
-limits, and the row procedure_steps holds the number of failed steps at 0; a failed run names
-its failed steps. The offset screen's guard band is three times the root sum square of the
-count's worst error with the dither (row timer_error) and of the input noise over 256 periods.
-doc/procedure_results.rst reports the procedure on 500 model samples spread as the mismatch runs
-show, on 500 with four times the offset sigma, and on the 40 transistor samples of the offset
-row.
+from dout's duty at zero input over 1024 periods (four contiguous capture windows of 128
+pairs), the span at ±200 mV, the thresholds and swing on tpin with the loop frozen by ±0.45 V,
+and mode 01 at 0 V. Its limits come from the model (model/procedure_limits.json, written by
+`make procedure`). The bench `procedure` runs the whole sequence on transistors in one
+transient at each corner and prints every reading with its limits, and the row
+procedure_steps holds the number of failed steps at 0; a failed run names its failed steps.
+The same run gives the rows mux_read_error (tpin against the selected node in each frozen
+state) and mode01_running. The offset screen's guard band is three times the root sum square
+of the count's worst error with the dither and of the input noise, both over the screen's
+1024 periods. The count's error falls from 0.089 pp at 256 periods to 0.072 pp at 1024 and
+hardly further, because the dither's 1022-period cycle then meets the clock at the same
+phases. doc/procedure_results.rst reports the procedure at both window lengths on 500 model
+samples spread as the mismatch runs show, on 500 with four times the offset sigma, and on the
+40 transistor samples of the offset row.
 
 doc/datasheet.rst gives the pins, operating conditions and electrical characteristics, each with
 its run and its view, and the plots.
