@@ -4,7 +4,8 @@ that the decks print.
     python3 benches/costs.py RUN_FOLDER
 
 Prints one Markdown row a bench (runs, accepted and rejected time points, Newton iterations,
-ngspice's analysis time) and the totals. A whole-loop deck is one that instantiates the
+ngspice's analysis time) and the totals. The analysis time is ngspice's wall clock, so it is a
+run's CPU time only while no other run shares its core. A whole-loop deck is one that instantiates the
 modulator as Xdut. Its log must hold the statistics, so a deck that lost its rusage line fails
 the table rather than counting as free. Block runs are not counted.
 """
@@ -49,12 +50,12 @@ def read_log(path):
 
 
 def bench_of(root, path):
-    """The bench a log belongs to: the folder below spec/ (or faults/NAME/spec/)."""
+    """The bench a log belongs to: the folder below spec/, named with its fault below faults/NAME/."""
     parts = os.path.relpath(path, root).split(os.sep)
     if "spec" not in parts or parts.index("spec") + 1 >= len(parts) - 1:
         raise CostError(f"{path} is not in a bench's run folder")
     bench = parts[parts.index("spec") + 1]
-    return f"{bench} ({parts[parts.index('spec') - 1]})" if parts[0] == "faults" else bench
+    return f"{bench} (fault {parts[1]})" if parts[0] == "faults" else bench
 
 
 def collect(root):
@@ -77,7 +78,7 @@ def collect(root):
 
 
 def table(totals):
-    lines = ["| Bench | Runs | Accepted points | Rejected points | Iterations | Analysis CPU s |",
+    lines = ["| Bench | Runs | Accepted points | Rejected points | Iterations | Analysis time s |",
              "|---|---|---|---|---|---|"]
     keys = ("runs", "accepted", "rejected", "iterations", "seconds")
     grand = dict.fromkeys(keys, 0.0)

@@ -117,10 +117,10 @@ The corners are typical (tt, 3.3 V, 1.2 V, 27 °C), slow_cold (ss, wcs passives,
 −40 °C) and fast_hot (ff, bcs passives, 3.6 V, 1.32 V, 85 °C). Minimum and maximum are over
 those three corners unless a row names fewer. Each figure names its run and its view:
 
-- *CI 9a1aa34*: the whole ``.ci/run`` on a clean clone at commit 9a1aa34. Rows of the whole
+- *CI ba4074d*: the whole ``.ci/run`` on a clean clone at commit ba4074d. Rows of the whole
   loop simulate the extracted core (sdm_core, capacitance only) with every other block as
   its schematic (view *extracted core*). Block benches simulate schematics (view *schematic*).
-- *CI 9a1aa34, model*: the model bench in the same run, whose block runs and transistor loop
+- *CI ba4074d, model*: the model bench in the same run, whose block runs and transistor loop
   use the extracted core as well. Its figures come from the model or from its block runs.
 - *records*: ``make records``, the model alone (doc/model_records.rst).
 - *procedure*: ``make procedure`` (doc/procedure_results.rst).
@@ -151,57 +151,57 @@ Electrical characteristics
    * - Idle frequency
      - 0 V input, first pairs after en
      - 0.870 MHz
-     - 1.043 MHz
-     - 1.287 MHz
-     - CI 9a1aa34, extracted core
+     - 1.044 MHz
+     - 1.288 MHz
+     - CI ba4074d, extracted core
    * - Idle frequency with mismatch
-     - mean ∓ 3σ of 10 samples
-     - 0.806 MHz
+     - mean ∓ 3σ of 10 samples (offset bench, zero-input window)
+     - 0.807 MHz
      -
-     - 1.357 MHz
-     - CI 9a1aa34, extracted core
+     - 1.366 MHz
+     - CI ba4074d, extracted core
    * - Period dither
      - peak to peak over the 511-pair cycle
      -
      - 5.0 % of R1
      -
-     - CI 9a1aa34, model
+     - CI ba4074d, model
    * - Count error of 256 periods at 0 V
      - worst rms over idle periods of 43 to 107 timer cycles
      -
-     - 0.086 pp
-     - 0.091 pp, 0.1 pp (limit)
-     - CI 9a1aa34, model
+     - 0.089 pp
+     - 0.089 pp, 0.1 pp (limit)
+     - CI ba4074d, model
    * - Count error without the dither
      - the same sweep, dither held
      -
-     - 1.16 pp
+     - 1.14 pp
      -
-     - CI 9a1aa34, model
+     - CI ba4074d, model
    * - Duty at 0 V
      -
      -
      - 50.03 %
      -
-     - CI 9a1aa34, extracted core
+     - CI ba4074d, extracted core
    * - Offset, \|mean\| + 3σ
      - 40 samples, typical
      -
-     - 2.53 mV
+     - 2.82 mV
      - 6 mV (limit)
-     - CI 9a1aa34, extracted core
+     - CI ba4074d, extracted core
    * - Offset mean and σ
      - 40 samples, typical
      -
-     - −0.02 mV, 0.84 mV
+     - −0.11 mV, 0.90 mV
      -
-     - CI 9a1aa34, extracted core
+     - CI ba4074d, extracted core
    * - Offset, \|mean\| + 3σ, extreme corners
-     - 8 samples each
+     - 10 samples each
      -
-     - 2.91 mV (slow_cold)
-     - 3.10 mV (fast_hot)
-     - CI 9a1aa34, extracted core
+     - 2.45 mV (slow_cold)
+     - 2.58 mV (fast_hot)
+     - CI ba4074d, extracted core
    * - Offset change with avdd, DC
      - 3.0 to 3.6 V, typical
      -
@@ -212,32 +212,32 @@ Electrical characteristics
      - 0 V, largest over the pairs
      - 4.40 mV
      - 4.69 mV
-     - 4.84 mV, 10 mV (limit)
-     - CI 9a1aa34, extracted core
+     - 4.82 mV, 10 mV (limit)
+     - CI ba4074d, extracted core
    * - Offset with 50 mV at 100 kHz on avdd
      - mean over whole ripple cycles
-     - 0.01 mV
-     - 0.01 mV
+     - 0.003 mV
+     - 0.003 mV
      - 0.20 mV
-     - CI 9a1aa34, extracted core
+     - CI ba4074d, extracted core
    * - Duty span, −200 to +200 mV
      -
      - 65.7 pp
      - 68.5 pp
      - 72.0 pp
-     - CI 9a1aa34, extracted core
+     - CI ba4074d, extracted core
    * - Slope at 0 V
      -
      - 0.165 %/mV
      - 0.172 %/mV
      - 0.181 %/mV
-     - CI 9a1aa34, model
+     - CI ba4074d, model
    * - Duty INL, endpoint
      - 9 inputs, typical
      -
      - 0.084 % of span
      -
-     - CI 9a1aa34, extracted core
+     - CI ba4074d, extracted core
    * - Duty INL, endpoint
      - 81 inputs, typical
      -
@@ -248,86 +248,86 @@ Electrical characteristics
      - 40 samples, odd and even periods apart (pairs pooled)
      -
      - 0.013 % (0.058 %)
-     - 0.069 % (0.32 %)
-     - CI 9a1aa34, extracted core and model
+     - 0.069 % (0.33 %)
+     - CI ba4074d, extracted core and model
    * - Per-period tracking of a 20 kHz, 150 mV sine
      - typical
      -
-     - 0.358 pp
+     - 0.359 pp
      -
-     - CI 9a1aa34, extracted core
+     - CI ba4074d, extracted core
    * - First full period after en
      - 0 V input
      - 2.78 µs
      - 3.09 µs
      - 3.36 µs
-     - CI 9a1aa34, extracted core
+     - CI ba4074d, extracted core
    * - Supply current, en high
      - avdd, dvdd and iref, typical
      -
      - 93.2 µA
      - 120 µA (limit)
-     - CI 9a1aa34, extracted core
+     - CI ba4074d, extracted core
    * - Supply current, en low
      - avdd and dvdd
      - 0.13 µA
      - 0.17 µA
      - 0.32 µA
-     - CI 9a1aa34, extracted core
+     - CI ba4074d, extracted core
    * - dout while en low
      -
      -
-     - 0.36 mV
-     - 0.71 mV
-     - CI 9a1aa34, extracted core
+     - 0.50 mV
+     - 0.74 mV
+     - CI ba4074d, extracted core
    * - Loop delay, threshold crossing to turn of vc
      - mean, 0 V
      - 12.5 ns
      - 14.5 ns
-     - 15.3 ns
-     - CI 9a1aa34, extracted core
+     - 15.1 ns
+     - CI ba4074d, extracted core
    * - Thresholds vx − vmid
      - frozen, no pin load, dither at its reset code
      - ±226 to ±236 mV
      - +245, −254 mV
      - ±262 to ±271 mV
-     - CI 9a1aa34, model
+     - CI ba4074d, model
    * - Swing vo − vmid
      - frozen, no pin load
      - ±463 to ±477 mV
      - +503, −512 mV
      - ±541 to ±544 mV
-     - CI 9a1aa34, model
+     - CI ba4074d, model
    * - vmid peak deviation at the edges
      - 0 V
      - 20.1 mV
      - 20.8 mV
      - 21.0 mV
-     - CI 9a1aa34, extracted core
+     - CI ba4074d, extracted core
    * - Test mux leakage into vc
      - fast_hot, tpin at 0 V or avdd
      -
      -
      - 1.3 pA
-     - CI 9a1aa34, schematic
+     - CI ba4074d, schematic
    * - Input-referred noise, 10 Hz to 2 kHz
      - estimate from .noise
      - 127 µV
      - 133 µV
      - 135 µV
-     - CI 9a1aa34, model
+     - CI ba4074d, model
    * - Input-referred noise density at 1 kHz
      - estimate from .noise
      - 1.55 µV/√Hz
      - 1.62 µV/√Hz
      - 1.65 µV/√Hz
-     - CI 9a1aa34, model
+     - CI ba4074d, model
    * - SNDR, −6 dBFS 1 kHz sine, 2 kHz band
      - 64 MHz timer over pairs, odd and even apart
-     - 47.4 dB
-     - 47.4 dB
-     - 48.4 dB
-     - CI 9a1aa34, model
+     - 48.3 dB
+     - 48.6 dB
+     - 49.3 dB
+     - CI ba4074d, model
 
 The input common-mode range was measured with the span bench at slow_cold and fast_hot, with
 the common mode moved from avdd/2 by −0.4, −0.25, −0.1, +0.1, +0.25 and +0.4 V (bench runs). From
@@ -359,11 +359,13 @@ Model agreement
 ---------------
 
 The model runs each ramp of vc between the trip levels at the slope that OTA1's current gives,
-with the loop delay after each trip and the currents of each swap phase. Its parameters come
-from block runs at the same corner (OTA1's DC currents in both phases, the capacitance on vc, the
-trip levels and delays from vc ramped at the model's own slopes, and the .noise density). The same
-bench runs the whole loop on transistors, and the model's window starts on the same rise of dout
-counted from enable, so both meet the same codes of the dither. The figures are from CI 9a1aa34.
+with the loop delay after each trip, the late and turn charges of each turn, and the currents of
+each swap phase, from vc at vss after enable. Its parameters come from block runs at the same
+corner (OTA1's DC currents in both phases, the capacitance on vc, the trip levels and delays from
+vc ramped at the model's own slopes, the turns with vc free, OTA1's current after enable, and
+the .noise density). The same bench runs the whole loop on transistors, and the model's window
+of four periods starts on the same rise of dout counted from enable, so both meet the same codes
+of the dither. The figures are from CI ba4074d.
 
 .. list-table::
    :header-rows: 1
@@ -375,26 +377,27 @@ counted from enable, so both meet the same codes of the dither. The figures are 
      - Worst duty error (−150, 0, +150 mV)
      - Count error, 256 periods
    * - typical
-     - 1.0539 MHz
-     - 1.0434 MHz
-     - 1.08 %
-     - 0.072 pp
-     - 0.086 pp
+     - 1.0433 MHz
+     - 1.0437 MHz
+     - 0.24 %
+     - 0.004 pp
+     - 0.089 pp
    * - slow_cold
-     - 0.8790 MHz
      - 0.8696 MHz
-     - 1.08 %
-     - 0.045 pp
-     - 0.086 pp
-   * - fast_hot
-     - 1.3017 MHz
-     - 1.2891 MHz
-     - 1.86 %
+     - 0.8698 MHz
+     - 0.13 %
+     - 0.011 pp
      - 0.083 pp
-     - 0.091 pp
+   * - fast_hot
+     - 1.2888 MHz
+     - 1.2899 MHz
+     - 0.40 %
+     - 0.035 pp
+     - 0.088 pp
 
-The model reads the frequency 1 to 2 % off, fast at 0 V at every corner and at ±150 mV at
-typical and fast_hot (doc/notes/model_frequency.rst). The limits are 5 % and 1 pp.
+The limits are 5 % and 1 pp, and the project's row model_freq_fine holds the frequency to 1 %
+(doc/notes/model_frequency.rst). The model's first rise after enable comes 7 to 9 ns before the
+transistors', the output buffer's delay, which the model leaves out (doc/notes/model_start.rst).
 
 Counting dout
 -------------
@@ -437,10 +440,12 @@ slow and fast corners with a 5 % derate (flow/run.py).
 
 The loop's period is dithered once per pair of periods over 5 % in 32 steps, so that the edges
 never keep their phase against the 64 MHz clock. Without the dither the count of 256 periods at
-zero input would read up to 1.16 pp wrong where the period is a whole or half number of clock
+zero input would read up to 1.14 pp wrong where the period is a whole or half number of clock
 cycles. The plot below gives the model's worst rms error of the count at zero input over idle
 periods from 43 to 107 clock cycles, against the window's length, with the dither running and
-held (records). Over 256 periods the dither holds it at 0.086 pp. The duty read over a short
+held (records, made with the model before its start and turn terms). Over 256 periods the
+dither holds it at 0.089 pp in CI ba4074d, and over the tester's 1024 periods at 0.072 pp
+(procedure). The duty read over a short
 window also carries the threshold step between its ends, up to 0.08 pp over 8 periods, which
 long windows average away.
 
@@ -459,7 +464,7 @@ loop stops with vo at one rail and dout static, high for a positive input and lo
 one. The test modes use this at ±0.45 V to freeze the loop. When the input returns to 0 V after
 +0.45 V, vc has to come back from beyond the threshold, and the first full period of dout ends
 3.47 µs after the input's return at slow_cold (2.77 µs at fast_hot, 3.12 µs at typical), with
-the duty of the following periods at 50.03 % (CI 9a1aa34, row overrange_recovery, extracted
+the duty of the following periods at 50.03 % (CI ba4074d, row overrange_recovery, extracted
 core).
 
 Test modes
@@ -481,9 +486,9 @@ doc/test_procedure.rst gives the tester's sequence and its limits.
    * - Disabled
      - supply current
      - at most 1 µA
-   * - Offset screen, 256 periods at 0 V
+   * - Offset screen, 1024 periods at 0 V
      - duty
-     - 50 ± 0.706 %
+     - 50 ± 0.769 %
    * - Idle frequency
      - frequency
      - 0.603 to 1.4925 MHz
@@ -492,10 +497,10 @@ doc/test_procedure.rst gives the tester's sequence and its limits.
      - 50.5 to 93.5 pp
    * - Thresholds, mode 10
      - difference of the frozen readings
-     - 398.5 to 576.1 mV
+     - 396.9 to 578.0 mV
    * - Swing, mode 11
      - difference of the frozen readings
-     - 787.2 to 1136.2 mV
+     - 784.0 to 1139.9 mV
    * - Mode 01 at 0 V
      - whole periods in 50 µs
      - at least 2

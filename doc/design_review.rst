@@ -17,7 +17,9 @@ W2). The drawn core, the model, the capture logic and the tester's procedure wer
 and simulated at the review that followed them (T1 to T8). The period dither and the odd
 and even counts that T1 and the changed plan's P3 led to were reviewed by one more
 reviewer, given only the specification, the plan and the changed plan, who checked them by
-hand and with small decks and scripts of its own (D1 to D9).
+hand and with small decks and scripts of its own (D1 to D9). The project with the dither, the
+odd and even counts and the repairs T2 to T8 was read and simulated again (G1 to G6), with
+CI's cost, the count's error on transistor edges and the model's timeline among its runs.
 
 Findings on the plan
 --------------------

@@ -60,6 +60,15 @@ def test_table_orders_by_cost_and_totals(tmp_path):
     assert lines[-1] == "| all | 2 | 9000 | 2000 | 45000 | 130 |"
 
 
+def test_a_fault_rerun_is_named_with_its_fault(tmp_path):
+    run(tmp_path, "idle", "typical", LOOP_DECK, statistics(4000, 1000, 20000, 40.0))
+    run(os.path.join(tmp_path, "faults", "r1_half_length", "run"), "idle", "typical", LOOP_DECK,
+        statistics(6000, 1500, 30000, 60.0))
+    totals = costs.collect(str(tmp_path))
+    assert set(totals) == {"idle", "idle (fault r1_half_length)"}
+    assert totals["idle (fault r1_half_length)"]["accepted"] == 6000
+
+
 def test_a_whole_loop_log_without_statistics_fails(tmp_path):
     run(tmp_path, "idle", "typical", LOOP_DECK, "No. of Data Rows : 12670\n")
     with pytest.raises(costs.CostError, match="lacks accepted"):

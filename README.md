@@ -21,7 +21,7 @@ at most 6 mV.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone at commit CICOMMIT, which ran
+Every figure below comes from `.ci/run` on a clean clone at commit ba4074d, which ran
 `signoff run` on signoff/core.toml and signoff/sdm.toml. Both ended SIGNOFF PASS:
 signoff/sdm.toml with its 40 rows met and its five planted faults caught, signoff/core.toml
 with DRC, LVS and its row met and its planted fault caught. signoff/pending is empty. The
@@ -39,7 +39,7 @@ corners that the row names is given, with the corner where it occurs. Corners ar
 | idle_freq | idle | 0.6 to 1.5 MHz | 0.870 to 1.288 MHz | slow_cold, fast_hot | extracted core |
 | duty_inl | inl | ≤ 0.5 % of span | 0.084 % | typical | extracted core |
 | offset, \|mean\| + 3σ | offset | ≤ 6 mV | 2.82 mV over 40 samples (mean −0.11 mV, σ 0.90 mV) | typical | extracted core |
-| mux_leakage | leak | ≤ 100 pA | LEAK | fast_hot | schematic |
+| mux_leakage | leak | ≤ 100 pA | 1.3 pA | fast_hot | schematic |
 | first_period | startup | ≤ 5 µs | 3.36 µs | slow_cold | extracted core |
 | supply_current | supply | ≤ 120 µA | 93.2 µA | typical | extracted core |
 | modulation | sine | ≤ 1 pp | 0.359 pp | typical | extracted core |
@@ -47,11 +47,11 @@ corners that the row names is given, with the corner where it occurs. Corners ar
 | model_freq | model | ≤ 5 % | 0.24 %, 0.13 %, 0.40 % | typical, slow_cold, fast_hot | model against extracted core |
 | model_duty | model | ≤ 1 pp | 0.004, 0.011, 0.035 pp | typical, slow_cold, fast_hot | model against extracted core |
 | model_sndr (stretch) | model | ≥ 45 dB | 48.6 dB | typical | model |
-| logic_bench | logic | 0 | LOGICBENCH | | RTL in Icarus |
+| logic_bench | logic | 0 | 0 failures over 1584 windows in 27 cases | | RTL in Icarus |
 | logic_reset | logic | 0 | 0 unknown outputs | | RTL in Icarus |
-| flow_violations | flow | 0 | 0 | | routed, FLOWCELLS cells |
-| setup_slack | flow | ≥ 0 ns | SETUP ns | slow Liberty, 5 % derate | routed |
-| hold_slack | flow | ≥ 0 ns | HOLD ns | fast Liberty, 5 % derate | routed |
+| flow_violations | flow | 0 | 0 | | routed, 1301 cells |
+| setup_slack | flow | ≥ 0 ns | 2.79 ns | slow Liberty, 5 % derate | routed |
+| hold_slack | flow | ≥ 0 ns | 0.118 ns | fast Liberty, 5 % derate | routed |
 
 The drawn core, from the same run:
 
@@ -60,7 +60,7 @@ The drawn core, from the same run:
 | DRC, kit deck | 0 | no violation on sdm_core, sdm_ota_int and sdm_ota |
 | LVS | match | sdm_core 57 devices and 12 ports, sdm_ota_int 44 and 10, sdm_ota 12 and 6 |
 | wiring capacitance (pex) | | 596 fF in sdm_core |
-| core_pair_offset (core bench) | ±3 mV | CORE mV over the three corners, extracted |
+| core_pair_offset (core bench) | ±3 mV | −0.24 to +0.04 mV over the three corners, extracted |
 | lub_max (rules bench, layout/rules.py) | ≤ 20 µm | 13.9 µm |
 | wide_metal_space (rules bench, layout/rules.py) | ≥ 0 µm of margin | 0.93 µm |
 
@@ -78,34 +78,35 @@ The project's own rows hold the design-review cases:
 | supply_ripple | ripple | ≤ 10 mV | 4.82 mV | slow_cold |
 | idle_freq_mismatch (10 samples) | offset | mean ± 3σ in 0.6 to 1.5 MHz | 0.807 to 0.931 MHz, 1.207 to 1.366 MHz | slow_cold, fast_hot |
 | offset_extremes (10 samples) | offset | \|mean\| + 3σ ≤ 6 mV | 2.45 mV, 2.58 mV | slow_cold, fast_hot |
-| ota1_pair_offset (5 samples) | otaint | ±3 mV | OTAINT mV | typical |
+| ota1_pair_offset (5 samples) | otaint | ±3 mV | −1.26 mV | typical |
 | loop_delay | idle | ≤ 50 ns | 18.8 ns | fast_hot |
 | dout_disabled | startup | ≤ 10 mV | 0.74 mV | fast_hot |
 | disabled_current | startup | ≤ 1 µA | 0.32 µA | fast_hot |
-| outbuf_skew | outbuf | ≤ 0.5 ns | SKEW ns | slow_cold |
-| outbuf_disabled | outbuf | ≤ 10 mV | OUTBUFDIS | fast_hot |
-| lvlup_dvdd_removed, lvlup_dvdd_absent | lvlup | ≤ 0.1 V | LVLUP | fast_hot |
+| outbuf_skew | outbuf | ≤ 0.5 ns | 0.22 ns | slow_cold |
+| outbuf_disabled | outbuf | ≤ 10 mV | 11 µV | fast_hot |
+| lvlup_dvdd_removed, lvlup_dvdd_absent | lvlup | ≤ 0.1 V | 0.13 µV | fast_hot |
 | phase_toggles | phase | 8 | 8 | every corner |
-| mux_read_error | procedure | ≤ 20 mV | MUXREAD mV | MUXREADAT |
-| mode01_running | procedure | ≥ 2 periods | MODE01 | MODE01AT |
+| mux_read_error | procedure | ≤ 20 mV | 9.26 mV | slow_cold |
+| mode01_running | procedure | ≥ 2 periods | 5 | typical, slow_cold |
 | procedure_steps | procedure | 0 failed steps | 0 | every corner |
 | overrange_recovery | overrange | ≤ 5 µs | 3.47 µs | slow_cold |
 
 All six planted faults were caught in the same run. One swap switch of OTA1 on the
-wrong phase (tests/faults/ota1_swap_phase.patch) moved ota1_pair_offset to FAULTOTA.
+wrong phase (tests/faults/ota1_swap_phase.patch) moved ota1_pair_offset to 190 to 271 mV.
 OTA1's degeneration resistor wired to the wrong source in the layout script
 (tests/faults/rdeg_wrong_source.patch) failed LVS of sdm_core. R1's main part drawn at
-half its length (tests/faults/r1_half_length.patch) took the idle frequency to FAULTR1,
+half its length (tests/faults/r1_half_length.patch) took the idle frequency to 1.48 to
+2.21 MHz,
 and the model follows it, because it reads R1 from the same netlist. A capture window
-closed one rise early (tests/faults/capture_odd_count.patch) gave FAULTCAPTURE failures in
+closed one rise early (tests/faults/capture_odd_count.patch) gave 2732 failures in
 the logic bench. The dither's feedback taken from one stage twice
-(tests/faults/dither_locked_tap.patch) left FAULTTAP levels in 64 pairs (the escape turns its
+(tests/faults/dither_locked_tap.patch) left 9 levels in 64 pairs (the escape turns its
 lone 1 round the register, so it no longer locks at one level), and the escape's detector
-left out of the feedback (tests/faults/dither_no_escape.patch) left FAULTESC level from all
+left out of the feedback (tests/faults/dither_no_escape.patch) left 1 level from all
 zeros.
 
 Other figures from the same run: duty at zero input 50.03 % (typical), idle loop delay
-12.5 to 15.3 ns on average, vmid's peak deviation 20.1 to 21.0 mV, the model's first rise
+12.5 to 15.1 ns on average, vmid's peak deviation 20.1 to 21.0 mV, the model's first rise
 after enable within 7 to 9 ns of the transistors' (the output buffer's delay, which the model
 leaves out), and 68.5 pp of span at typical. The bias, vmid, ota, mode01 and muxread benches
 are not used by a row, so `signoff run` leaves them out. They run with
@@ -131,7 +132,7 @@ number of periods.
 The microcontroller counts dout with a 64 MHz timer. When the loop's period sits near a
 whole or half number of timer cycles, the edges keep their phase against the clock and
 the rounding of each edge stops averaging out: without a cure, 256 periods at zero input
-read up to 1.16 pp wrong in the model, about 6 mV at the input. sdm_dither breaks that
+read up to 1.14 pp wrong in the model, about 6 mV at the input. sdm_dither breaks that
 lock. It is a 9-bit LFSR (x^9 + x^5 + 1, 511 pairs) stepped by the phase once per pair
 of periods and reset by en to a non-zero state, and its low five bits switch a segment
 of R1, so the thresholds and the period move over 5 % in 32 levels. Both periods of a
@@ -386,17 +387,65 @@ stops, while −80 mV still runs (doc/notes/mode01_stall.rst).
 
 ## CI time
 
-At commit 9a1aa34 the whole `.ci/run` took 2526 s (42 minutes) on 8 cores, over the
-30 minutes that CI aims at. The sign-off of signoff/sdm.toml took most of it: its rows
-2293 s and its faults 188 s, and that of signoff/core.toml about 40 s. At commit 003de1b,
-before the period dither, it took 1684 s. The dither's register adds 128 MOSFETs to the
-whole loop's 217, and ngspice's time per step grows with them (the idle bench went from
-48 s to 72 s), while the number of steps is fixed by the 1 ns step limit. The offset
-bench's 40 samples on the extracted core are the largest part, with 16 more samples at
-slow_cold and fast_hot and 20 idle samples for the mismatch rows. The procedure bench
-(123.5 µs of the whole loop, about 11 minutes a corner) and the model bench (block runs,
-30.5 µs of the whole loop and the timer sweeps, about 6 minutes a corner) are the longest
-single runs.
+The budget of CI is CPU time, because a CI machine may have 8 cores or only 2 and one CI run
+must end within 120 minutes. `.ci/run` prints both (bash's time keyword around `make test`,
+which counts every process that make waits for). On a clean clone of commit ba4074d on this
+8-core machine it printed `CI time: 1680.616 s wall, 10894.707 s user CPU, 67.567 s system
+CPU`: 10,962 CPU-seconds against 18,823 at commit 8bcb67b, 58 % of it. The aim of 6,000
+CPU-seconds was not reached. On a 2-core machine the same work comes to about 91 minutes,
+inside the 120 minutes of one CI run but with little room. signoff/sdm.toml's rows took
+1418 s and its faults 217 s of the wall time.
+
+Every whole-loop run took one step per nanosecond before, because a larger step stopped with
+"timestep too small". The cause is in the solver, not in the circuit or the fixture: the kit's
+compiled device models have no Newton limiting, and ngspice retries a failed step from the
+failed iterate (doc/notes/step_control.rst, with every setting tried and a before-and-after
+table of every row). The whole-loop decks now cap the step at 5 ns, and two probes in the
+fixture hold it to a few millivolts of vo a step while vo moves, so edges are resolved as
+before and the ramps go in 5 ns steps. The procedure bench, whose restart into mode 11
+stopped with that control, keeps the 1 ns cap. The offset bench's windows were cut from 20 to
+16 µs (the first eight samples moved by at most 0.023 mV), the idle_freq_mismatch row reads
+the frequency of the offset bench's zero-input window, so the 20 idle samples are no longer
+run, and the rows of the mode01 and muxread benches are read from the procedure bench, which
+takes the same states.
+
+The whole-loop runs of that CI run, from `python3 benches/costs.py build/signoff/sdm` (the
+decks print ngspice's `rusage` statistics). ngspice's analysis time is a wall clock: it equals
+a run's CPU time only while no other run shares its core, and the CPU time of the whole run is
+the one that .ci/run prints.
+
+| Bench | Runs | Accepted points | Rejected points | Iterations | Analysis time s |
+|---|---|---|---|---|---|
+| offset | 60 | 466162 | 110806 | 1842126 | 4293 |
+| procedure | 3 | 393932 | 12421 | 913451 | 2316 |
+| ripple | 3 | 55751 | 13601 | 221468 | 574 |
+| sine | 1 | 48214 | 11038 | 186685 | 466 |
+| model | 3 | 40726 | 9095 | 156233 | 395 |
+| inl | 1 | 33153 | 7248 | 125799 | 286 |
+| span | 3 | 28365 | 4946 | 98834 | 254 |
+| idle (fault r1_half_length) | 3 | 21105 | 5867 | 90589 | 211 |
+| overrange | 3 | 17251 | 3085 | 60057 | 150 |
+| idle | 3 | 15651 | 3720 | 61924 | 149 |
+| startup | 3 | 10639 | 2374 | 41323 | 99 |
+| supply | 1 | 4821 | 1120 | 19062 | 48 |
+| all | 87 | 1135770 | 185321 | 3817551 | 9240 |
+
+The model bench's block runs (trips, free turns, start, DC, AC and noise) and the block
+benches are not in the table. The idle bench at typical took 5,156 accepted and 1,185
+rejected time points and 20,306 Newton iterations, against 12,671, 888 and 34,439 with the
+1 ns cap on the circuit of commit 8bcb67b: 41 % of the accepted points and 59 % of the
+iterations. The offset bench's 60 samples
+and the procedure bench at the 1 ns cap are the largest parts.
+
+The bridge range (a second full scale of ±50 mV) adds, at these costs: the offset bench's
+second range in each sample's transient (en low, fsel changed, en high), which about doubles
+that bench, +4,300 s; the idle, startup and span benches at every corner with fsel high,
++500 s; INL and supply current at typical, +330 s; and the model bench with fsel high at
+every corner, about +1,200 s with its block runs. That is about +6,300 CPU-seconds, 17,300
+in all, over two hours on a 2-core machine. So the bridge range does not fit the budget as
+planned. Its offset rows need a cheaper transient (for example the second range only after
+the first range's zero-input window, without its slope window), or the procedure bench
+needs a step control that survives its restarts.
 
 The open items are listed in signoff/pending and printed by `make test` before the
 run. The list is empty: the rule script's two rows, which stood there with a `tool:`
