@@ -7,9 +7,10 @@ What failed
 Every whole-loop deck capped the transient step at 1 ns, and ngspice took one step per
 nanosecond: the idle bench at typical took 12,671 accepted and 888 rejected time points and
 34,439 Newton iterations for its 11 us, 75 s of CPU. With a cap of 2, 3, 5 or 20 ns the same
-run stopped with "timestep too small" at 5.97, 9.31, 9.28 and 2.60 us, each time at an edge
-of vo, naming node iref_src. So the cost of CI was set by a cap that a convergence failure
-held down.
+run stopped with "timestep too small" at 5.97, 9.31, 9.28 and 2.60 us, naming node iref_src.
+The two runs whose nodes were saved up to the failure (5 ns and 20 ns) both stopped while vo
+and the squarer's output were switching. So the cost of CI was set by a cap that a
+convergence failure held down.
 
 Cause
 -----
@@ -32,11 +33,12 @@ short. What the retries start from is the problem:
   iterate, not the last accepted solution.
 
 So one step that leaps into an edge of vo, where the Schmitt loop, the squarer, the phase
-divider and the dither register all switch within nanoseconds, lets Newton overshoot into
-forward-biased junctions, and every shorter retry starts from there. The truncation-error
+divider and the dither register all switch within nanoseconds, can let Newton overshoot (for
+example into a forward-biased junction, whose current grows exponentially), and every shorter
+retry starts from there. The truncation-error
 control does not prevent the leap: the regeneration grows out of a ramp whose curvature is
-small, and ngspice's charge tolerance (chgtol, 1e-14 C) is larger than the charge that most
-of the fast nodes move. The 1 ns cap worked because a 1 ns step never carries Newton far
+small, and ngspice's charge tolerance (chgtol, 1e-14 C) is about the charge that a unit
+inverter's output moves (a few femtofarads over 3.3 V), so the fast nodes hardly count. The 1 ns cap worked because a 1 ns step never carries Newton far
 from where it starts.
 
 Neither the fixture nor the IP is at fault. The reference (5 uA, 100 MOhm, pmos clamp)

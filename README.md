@@ -394,7 +394,9 @@ which counts every process that make waits for). On a clean clone of commit ba40
 CPU`: 10,962 CPU-seconds against 18,823 at commit 8bcb67b, 58 % of it. The aim of 6,000
 CPU-seconds was not reached. On a 2-core machine the same work comes to about 91 minutes,
 inside the 120 minutes of one CI run but with little room. signoff/sdm.toml's rows took
-1418 s and its faults 217 s of the wall time.
+1418 s and its faults 217 s of the wall time. The same command on a clean clone of commit 59d8195, which
+changed only documents and tests, gave every figure the same and `CI time: 1664.287 s wall,
+10858.424 s user CPU, 65.338 s system CPU`.
 
 Every whole-loop run took one step per nanosecond before, because a larger step stopped with
 "timestep too small". The cause is in the solver, not in the circuit or the fixture: the kit's
@@ -414,21 +416,21 @@ decks print ngspice's `rusage` statistics). ngspice's analysis time is a wall cl
 a run's CPU time only while no other run shares its core, and the CPU time of the whole run is
 the one that .ci/run prints.
 
-| Bench | Runs | Accepted points | Rejected points | Iterations | Analysis time s |
-|---|---|---|---|---|---|
-| offset | 60 | 466162 | 110806 | 1842126 | 4293 |
-| procedure | 3 | 393932 | 12421 | 913451 | 2316 |
-| ripple | 3 | 55751 | 13601 | 221468 | 574 |
-| sine | 1 | 48214 | 11038 | 186685 | 466 |
-| model | 3 | 40726 | 9095 | 156233 | 395 |
-| inl | 1 | 33153 | 7248 | 125799 | 286 |
-| span | 3 | 28365 | 4946 | 98834 | 254 |
-| idle (fault r1_half_length) | 3 | 21105 | 5867 | 90589 | 211 |
-| overrange | 3 | 17251 | 3085 | 60057 | 150 |
-| idle | 3 | 15651 | 3720 | 61924 | 149 |
-| startup | 3 | 10639 | 2374 | 41323 | 99 |
-| supply | 1 | 4821 | 1120 | 19062 | 48 |
-| all | 87 | 1135770 | 185321 | 3817551 | 9240 |
+| Bench | Corners and samples | Runs | Accepted points | Rejected points | Iterations | Analysis time s |
+| --- | --- | --- | --- | --- | --- | --- |
+| offset | 40 samples at typical, 10 at slow_cold and fast_hot | 60 | 466162 | 110806 | 1842126 | 4293 |
+| procedure | three corners, 1 ns cap | 3 | 393932 | 12421 | 913451 | 2316 |
+| ripple | three corners | 3 | 55751 | 13601 | 221468 | 574 |
+| sine | typical | 1 | 48214 | 11038 | 186685 | 466 |
+| model | three corners (whole-loop run only) | 3 | 40726 | 9095 | 156233 | 395 |
+| inl | typical | 1 | 33153 | 7248 | 125799 | 286 |
+| span | three corners | 3 | 28365 | 4946 | 98834 | 254 |
+| idle (fault r1_half_length) | three corners, planted fault | 3 | 21105 | 5867 | 90589 | 211 |
+| overrange | three corners | 3 | 17251 | 3085 | 60057 | 150 |
+| idle | three corners | 3 | 15651 | 3720 | 61924 | 149 |
+| startup | three corners | 3 | 10639 | 2374 | 41323 | 99 |
+| supply | typical | 1 | 4821 | 1120 | 19062 | 48 |
+| all |  | 87 | 1135770 | 185321 | 3817551 | 9240 |
 
 The model bench's block runs (trips, free turns, start, DC, AC and noise) and the block
 benches are not in the table. The idle bench at typical took 5,156 accepted and 1,185
