@@ -9,10 +9,14 @@ import math
 import os
 import re
 import subprocess
+import sys
 
 import numpy as np
 
 from . import loop, netlist
+
+sys.path.insert(0, os.path.join(netlist.ROOT, "benches"))
+import dutycycle as dc  # noqa: E402
 
 STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SWING = 0.5          # V, vo from vmid while OTA1's currents are taken; pair B is fully switched at 0.25 V
@@ -305,16 +309,7 @@ def trips(corner, c_vc, c_cap, vin_grid, up, down, dither=np.ones(1)):
 Ven en 0 pwl(0 0 0.2u 0 0.205u {{dvdd}})
 Vd vd 0 pwl({pwl_in})
 Vramp vc 0 pwl({pwl_vc})
-.tran 1n {stop:.6g} 0 1n uic
-.control
-set num_threads=1
-save v(vc) v(vx) v(vo) v(vmid) i(vramp)
-run
-set wr_singlescale
-set wr_vecnames
-wrdata ramp.txt v(vc) v(vx) v(vo) v(vmid) i(vramp)
-.endc
-"""
+""" + transient(stop, "ramp.txt", ["v(vc)", "v(vx)", "v(vo)", "v(vmid)", "i(vramp)"])
     run(corner, "trips", deck)
     wave, _ = table(corner, "ramp.txt", ["v(vc)", "v(vx)", "v(vo)", "v(vmid)", "i(vramp)"])
     return trip_tables(wave, ramps, c_vc - c_cap, c_vc, dither)
@@ -399,12 +394,26 @@ def trip_tables(wave, ramps, parasitic, c_vc, dither=np.ones(1)):
 
 def rising_crossing(time, value, level):
     """First time value rises through level, interpolated."""
-    above = value > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    if not len(index):
+    rises = dc.crossings(time, value, level, rising=True)
+    if not len(rises):
         raise BlockError(f"the waveform never rises through {level:.3g}")
-    k = index[0]
-    return float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
+    return float(rises[0])
+
+
+def transient(stop, filename, vectors):
+    """A transient of a block run from power-up, writing vectors to filename."""
+    names = " ".join(vectors)
+    return f"""\
+.tran 1n {stop:.6g} 0 1n uic
+.control
+set num_threads=1
+save {names}
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {filename} {names}
+.endc
+"""
 
 
 def start(corner, c_vc, vin_grid, up):
@@ -420,16 +429,7 @@ def start(corner, c_vc, vin_grid, up):
     deck = fixture(corner, netlist.opened("sdm_open"), ramped=True) + f"""\
 Ven en 0 pwl(0 0 {ENABLE:.6g} 0 {ENABLE + 5e-9:.6g} {{dvdd}})
 Vd vd 0 0
-.tran 1n {stop:.6g} 0 1n uic
-.control
-set num_threads=1
-save v(vc) v(vmid) v(en)
-run
-set wr_singlescale
-set wr_vecnames
-wrdata start.txt v(vc) v(vmid) v(en)
-.endc
-"""
+""" + transient(stop, "start.txt", ["v(vc)", "v(vmid)", "v(en)"])
     run(corner, "start", deck)
     wave, _ = table(corner, "start.txt", ["v(vc)", "v(vmid)", "v(en)"])
     return start_table(wave, corner.dvdd / 2, c_vc, current)
@@ -542,16 +542,7 @@ Vforce force 0 pwl({points(zip(time, level))})
 Vswitch hold 0 pwl({points(switch)})
 Sforce vc force hold 0 turn_switch
 .model turn_switch sw vt=0.5 vh=0.2 ron=100 roff=1e12
-.tran 1n {time[-1]:.6g} 0 1n uic
-.control
-set num_threads=1
-save v(vc) v(vo) v(vmid)
-run
-set wr_singlescale
-set wr_vecnames
-wrdata turns.txt v(vc) v(vo) v(vmid)
-.endc
-"""
+""" + transient(time[-1], "turns.txt", ["v(vc)", "v(vo)", "v(vmid)"])
     run(corner, "turns", deck)
     wave, _ = table(corner, "turns.txt", ["v(vc)", "v(vo)", "v(vmid)"])
     params = loop.Parameters(c_vc, vin_grid, up, down, upper, lower, dither=dither)
