@@ -406,11 +406,11 @@ The duty and the period must be counted over whole pairs of periods, with the od
 periods apart. OTA1's mirrors and half tails swap once per period, so in a part with mismatch the
 duty of single periods alternates by up to several percentage points (8.7 pp in the worst of the
 offset row's 40 samples), and only the mean over a pair is right. A count over whole pairs
-weights each period by its length and reads e²·x/(1 − x²) high, up to 0.5 pp at full scale in
-such a part. The mean of the odd periods' and the even periods' ratios has no such error
-(doc/notes/capture_odd_even_mean.rst). The capture logic rtl/sdm_capture.sv synchronises dout
-into a 64 MHz clock and counts over 2·pairs periods, with a valid strobe at the end of each
-window. Its registers:
+weights each period by its length and reads e²·x/(1 − x²) high, about 1 pp at full scale for
+the 8.7 pp alternation of the worst sample. The mean of the odd periods' and the even periods'
+ratios has no such error (doc/notes/capture_odd_even_mean.rst). The capture logic
+rtl/sdm_capture.sv synchronises dout into a 64 MHz clock and counts over 2·pairs periods, with
+a valid strobe at the end of each window. Its registers:
 
 .. list-table::
    :header-rows: 1

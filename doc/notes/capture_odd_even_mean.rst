@@ -34,7 +34,8 @@ predicted every one of the twelve readings within 0.035 pp (for example sample 1
 0.478 pp read, 0.505 pp predicted). The scaled-current form would give about a seventh of
 that. OTA1's alternation therefore acts like an alternating input offset, which the mean
 of the two ratios removes, while the ratio over a pair reads up to 0.5 pp wrong at full
-scale for a sample at the edge of the spread (0.7 % of span).
+scale in these six samples, and about 1 pp for the 8.7 pp alternation of the worst of the 40
+offset samples.
 
 What was done
 -------------

@@ -148,8 +148,8 @@ The capture counts the odd and the even periods of a window apart, and the duty 
 mean of the two ratios. The swapped mirrors make single periods alternate by a few pp
 in a mismatch sample, and a count over whole pairs weights each period by its length,
 which reads e²·x/(1 − x²) high. Six transistor mismatch samples at ±200 mV showed that
-term, up to 0.5 pp, and no trace of it in the mean of the two ratios
-(doc/notes/capture_odd_even_mean.rst).
+term, up to 0.5 pp (the formula gives about 1 pp for the worst offset sample's 8.7 pp), and
+no trace of it in the mean of the two ratios (doc/notes/capture_odd_even_mean.rst).
 
 ## Ports
 
